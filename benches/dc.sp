@@ -1,0 +1,70 @@
+* Trobi dc bench: the whole circuit (trobi_nets, start-up on its own supply) after a 100 ns supply
+* ramp, read at the end of 5 us with no step limit. Prints each output (iout_ua, six values), the
+* quiescent current less the two delivered sources (iq_ua), the start-up branch's current
+* (istart_na), and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold).
+
+* --- include
+.include ip/trobi_nets.spice
+.include benches/fixture.sp
+
+* --- parameters
+.param tdel=100n tramp=100n
+.csparam tstop={tdel+tramp+5u}
+.csparam t1={tdel+tramp+4.5u}
+
+* --- force
+Vsup  vsup 0 dc {vdd} pwl(0 0 {tdel} 0 {tdel+tramp} {vdd})
+Vpdin pdin 0 0
+
+* --- DUT
+Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
+
+* --- control
+.control
+save i(vsup) i(vmsu) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2) v(vddi)
++ v(xdut.pg) v(xdut.ny) v(xdut.nx)
++ @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 2n $&tstop
+meas tran a_snk1 avg i(vm_snk1) from=$&t1 to=$&tstop
+meas tran a_snk2 avg i(vm_snk2) from=$&t1 to=$&tstop
+meas tran a_snk3 avg i(vm_snk3) from=$&t1 to=$&tstop
+meas tran a_snk4 avg i(vm_snk4) from=$&t1 to=$&tstop
+meas tran a_src1 avg i(vm_src1) from=$&t1 to=$&tstop
+meas tran a_src2 avg i(vm_src2) from=$&t1 to=$&tstop
+meas tran a_sup  avg i(vsup)    from=$&t1 to=$&tstop
+meas tran a_su   avg i(vmsu)    from=$&t1 to=$&tstop
+meas tran v_pg  avg v(xdut.pg) from=$&t1 to=$&tstop
+meas tran v_ny  avg v(xdut.ny) from=$&t1 to=$&tstop
+meas tran v_nx  avg v(xdut.nx) from=$&t1 to=$&tstop
+meas tran v_dd  avg v(vddi)    from=$&t1 to=$&tstop
+meas tran s_mn2  avg @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
+meas tran s_mp2  avg @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
+meas tran s_mp2c avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+* outputs in uA, six values under one name
+let o1 = a_snk1*1e6
+let o2 = a_snk2*1e6
+let o3 = a_snk3*1e6
+let o4 = a_snk4*1e6
+let o5 = a_src1*1e6
+let o6 = a_src2*1e6
+echo "iout_ua = $&o1"
+echo "iout_ua = $&o2"
+echo "iout_ua = $&o3"
+echo "iout_ua = $&o4"
+echo "iout_ua = $&o5"
+echo "iout_ua = $&o6"
+* quiescent: the supply's current (drawn, so -I(Vsup)) less the two sources it delivers
+let iq = (-a_sup - a_src1 - a_src2)*1e6
+echo "iq_ua = $&iq"
+* start-up branch: the current into VDDSU
+let ist = a_su*1e9
+echo "istart_na = $&ist"
+* headroom margins, V: diode side PG - NY - VDSsat(MN2); output side VDD - NX - VSDsat(MP2) - VSDsat(MP2C)
+let m_diode = v_pg - v_ny - abs(s_mn2)
+let m_out = v_dd - v_nx - abs(s_mp2) - abs(s_mp2c)
+echo "margin_core_diode_v = $&m_diode"
+echo "margin_core_out_v = $&m_out"
+.endc
+.end

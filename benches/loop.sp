@@ -1,0 +1,41 @@
+* Trobi loop bench: the core's loop gain, broken at its high-impedance node. The five blocks are wired
+* as in ip/trobi_nets.spice except that MN2's gate (the core's port NXG) is fed from NX through 1 GH,
+* a short at DC and an open in AC, and driven in AC through 1 GF: T = -v(nx)/v(nxg). The operating
+* point is the running state (nodesets below). Prints the phase margin (pm_deg), the DC loop gain and
+* the unity-gain frequency. The loads are the fixture's consumers.
+
+* --- include
+.include benches/fixture.sp
+
+* --- force
+Vsup  vsup 0 dc {vdd}
+Vpdin pdin 0 0
+
+* --- DUT: trobi_nets' wiring with the loop broken at NX
+XPD    vddi  0 pd  pdi pdb pg pc nx ny pgb pcb ng nc trobi_pd
+XCORE  vddi  0 pg  pc  nx  nxg ny trobi_core
+XSU    vddsu 0 pdi pdb pg  pc ny su ng pgb trobi_startup
+XBANK  vddi  0 pg  pc  pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
+XBGOOD vddi  0 pdi pdb su  ny pgb pcb bgood trobi_bgood
+Lbrk nx nxg 1G
+Cinj nxg inj 1G
+Vinj inj 0 dc 0 ac 1
+.nodeset v(ny)=0.55 v(nx)=1.0 v(nxg)=1.0 v(pg)={vdd-0.55} v(pc)={vdd-1.2} v(su)=0
+
+* --- control
+.control
+op
+let vny = v(ny)
+echo "loop_ny_v = $&vny"
+ac dec 40 100 1G
+let t = -v(nx)/v(nxg)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac t0_db find tdb at=100
+meas ac t0_ph find tph at=100
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm = 180 + ph_ugf
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,58 @@
+* trobi_core: self-biased threshold-referenced core, I = VGS(MN1)/R1.
+*
+* MN1 carries the core current with its gate on NY; R1 from NY to VSS carries the same current,
+* pushed in by the follower MN2, so VGS1 = I*R1. The PMOS mirror MP1/MP2 with low-voltage cascodes
+* MP1C/MP2C copies MN2's current into MN1's drain NX, which closes the loop on MN2's gate.
+* NX is the loop's high-impedance node and carries the compensation capacitor CX.
+* MN2's gate is brought out as its own port NXG so that a bench can break the loop there;
+* trobi_nets joins NXG to NX.
+*
+* Ports: VDD VSS PG PC NX NXG NY
+*   PG  PMOS mirror gate (diode MP1), also drives the bank's feed device
+*   PC  cascode gate of the core and of the bank's feed, from the MN3/MPB branch
+*   NX  MN1 drain, compensated node; NY  MN1 gate = VGS1 = I*R1
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
+
+.subckt trobi_core VDD VSS PG PC NX NXG NY
+
+* Reference device. W/L = 5 puts VGS1 near 0.56 V at 10 uA: low enough for the diode-side stack
+* at ss_cold (VGS1 + VDSsat(MN2) + VSG(MP1) < 1.52 V), high enough that VGS1 moves only about
+* +/-10 % over process and temperature.
+XMN1 NX NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Follower. Wide (weak inversion) and in its own p-well with the body on NY, so VGS2 stays near
+* 0.45 V with no body effect and the output-side stack NX = VGS1 + VGS2 fits at 1.62 V.
+XMN2 PG NXG NY NY sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* R1 = VGS1/10 uA, res_high_po 1 um wide in four equal segments between two dummies (dummies
+* are drawn in layout only and tied to VSS; they carry no current).
+XR1A NY  NR1 VSS sky130_fd_pr__res_high_po w=1 l=42
+XR1B NR1 NR2 VSS sky130_fd_pr__res_high_po w=1 l=42
+XR1C NR2 NR3 VSS sky130_fd_pr__res_high_po w=1 l=42
+XR1D NR3 VSS VSS sky130_fd_pr__res_high_po w=1 l=42
+
+* PMOS mirror, lvt at low overdrive (VSG about 0.53 V at tt, 0.73 V at ss_cold) for headroom.
+* Its mismatch moves every output alike, never a ratio.
+XMP1  NP1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Cascodes of standard VT: in power-down an lvt pair leaked 115 nA from VDD into NX's clamp at
+* ff_hot (2 nA/um); pfet_01v8 leaks 11 pA for the same W. Their higher VSG (1.0 V at tt) only
+* lowers PC, which costs no headroom.
+XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Cascode bias: MN3, a quarter of MN1 on NY, sinks 2.5 uA from the diode MPB (pfet_01v8 like the
+* cascodes, W/L = 1 against their 40, at a quarter of the current), so VSG(MPB) exceeds VSG(MP1C)
+* by 0.15 to 0.22 V and MP1/MP2 keep that much VSD, above their saturation at every corner.
+XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMPB PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compensation: kit MIM capacitor from NX to VSS makes NX the dominant pole (about 2 pF).
+XCX NX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Estimated wire loads (schematic only; removed once the block is drawn and extracted).
+CW_PG  PG  VSS 20f
+CW_PC  PC  VSS 10f
+CW_NX  NX  VSS 10f
+CW_NY  NY  VSS 15f
+.ends trobi_core

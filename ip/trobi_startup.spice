@@ -1,0 +1,67 @@
+* trobi_startup: start-up injector of the core, cut off by the core's own current.
+*
+* SU is high whenever the core is not running. While SU is high, MS1 pulls the mirror gate PG
+* down and MS2 the cascode gate PC (a dead cascode gate would deadlock the start), and two kick
+* devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 pulls the
+* source rail PGB down. MS3, a replica of the core's reference device on NY, sinks microamps once the
+* core runs and holds SU low against the pull-up, whose running current is all this block draws.
+*
+* SU pull-up: a long grounded-gate PMOS stack from VDD to SB, then the power-down switch MSW into SU.
+* Two capacitors from VDD keep SU with the supply: CSU on SU, so SU follows any supply ramp, and CSB
+* on SB, so SU jumps high when power-down is released. In power-down MPRE charges SB to VDD at once
+* (the stack alone, at tens of nA, would need microseconds), MSW isolates SB, and MSPD holds SU low.
+* On release SB's charge shares onto SU: V(SU) = VDD*CSB/(CSB + CSU-side ground load) is about 0.7 VDD
+* whatever the length of the power-down.
+*
+* Ports: VDD VSS PDI PDB PG PC NY SU NG PGB
+*   VDD is the start-up's own supply (VDDSU of trobi_nets), so its current is the start-up branch's.
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger.
+
+.subckt trobi_startup VDD VSS PDI PDB PG PC NY SU NG PGB
+
+* Pull-up stack: 12 grounded-gate pfet_01v8_lvt, W=0.42 L=20 each (240 um in all), so the running
+* current stays near 60 nA at its worst point, ff, -40 C, 1.98 V (a grounded-gate PMOS peaks cold).
+XST1  VDD  ST1  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST2  ST1  ST2  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST3  ST2  ST3  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST4  ST3  ST4  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST5  ST4  ST5  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST6  ST5  ST6  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST7  ST6  ST7  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST8  ST7  ST8  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST9  ST8  ST9  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST10 ST9  ST10 VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST11 ST10 ST11 VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XST12 ST11 SB   VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Power-down switch at the stack's bottom: on while PDI is low. High-VT and 1 um long, so that it leaks
+* well under 1 nA when off at ff_hot (an lvt switch leaked 9 nA through MPRE); on release it sees
+* VSG = VDD and shares CSB's charge in a few ns.
+XMSW  SU   PDI  SB  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Precharge of SB in power-down (PDB low): charges CSB to VDD within tens of ns.
+XMPRE SB   PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Storage capacitor on SB, 300 fF kit MIM from VDD: its charge lifts SU on release.
+XCSB  VDD  SB   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Ramp-following capacitor on SU, about 120 fF kit MIM from VDD.
+XCSU  VDD  SU   sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* SU held low in power-down.
+XMSPD SU   PDI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cut-off: replica of MN1 (same W/L) on NY. It sinks about 10 uA at the operating point, 150 times the
+* stack's current, so SU sits within millivolts of VSS once the core runs, and it pulls SU down in
+* well under 100 ns once NY passes about 0.35 V.
+XMS3  SU   NY   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Injectors. MS1 on PG: W/L 2 sinks tens of uA through the core's diode MP1 while SU is high, which
+* starts the mirror in tens of ns; MS2 on PC: the cascode gate is a light node, a small device will do.
+XMS1  PG   SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2  PC   SU   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Kicks of the bank's rails while SU is high. MK1 is a follower from VDD: NG rises at most to SU - VT
+* and the kick ends as SU falls. MK2 pulls the large PGB rail down.
+XMK1  VDD  SU   NG  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2  PGB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Estimated wire loads (schematic only; removed once the block is drawn and extracted).
+CW_SU  SU  VSS 15f
+CW_SB  SB  VSS 5f
+.ends trobi_startup
