@@ -22,7 +22,8 @@ Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 * --- control
 .control
 save i(vsup) i(vmsu) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2) v(vddi)
-+ v(xdut.pg) v(xdut.ny) v(xdut.nx)
++ v(xdut.pg) v(xdut.ny) v(xdut.nx) v(xdut.xcore.np1) v(xdut.xcore.np2)
++ @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -39,6 +40,9 @@ meas tran v_pg  avg v(xdut.pg) from=$&t1 to=$&tstop
 meas tran v_ny  avg v(xdut.ny) from=$&t1 to=$&tstop
 meas tran v_nx  avg v(xdut.nx) from=$&t1 to=$&tstop
 meas tran v_dd  avg v(vddi)    from=$&t1 to=$&tstop
+meas tran v_np1 avg v(xdut.xcore.np1) from=$&t1 to=$&tstop
+meas tran v_np2 avg v(xdut.xcore.np2) from=$&t1 to=$&tstop
+meas tran s_mp1  avg @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
 meas tran s_mn2  avg @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
 meas tran s_mp2  avg @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
 meas tran s_mp2c avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
@@ -66,5 +70,10 @@ let m_diode = v_pg - v_ny - abs(s_mn2)
 let m_out = v_dd - v_nx - abs(s_mp2) - abs(s_mp2c)
 echo "margin_core_diode_v = $&m_diode"
 echo "margin_core_out_v = $&m_out"
+* the mirror devices themselves: VSD - VSDsat of MP1 (diode side) and MP2 (output side)
+let m_mp1 = v_dd - v_np1 - abs(s_mp1)
+let m_mp2 = v_dd - v_np2 - abs(s_mp2)
+echo "margin_mp1_v = $&m_mp1"
+echo "margin_mp2_v = $&m_mp2"
 .endc
 .end

@@ -38,8 +38,9 @@ XST12 ST11 SB   VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 a
 * well under 1 nA when off at ff_hot (an lvt switch leaked 9 nA through MPRE); on release it sees
 * VSG = VDD and shares CSB's charge in a few ns.
 XMSW  SU   PDI  SB  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Precharge of SB in power-down (PDB low): charges CSB to VDD within tens of ns.
-XMPRE SB   PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Precharge of SB in power-down (PDB low): charges CSB to VDD within tens of ns. Standard VT: an lvt
+* device here leaked about 130 nA into SB (and so through MS3) while running at ff_hot.
+XMPRE SB   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Storage capacitor on SB, 300 fF kit MIM from VDD: its charge lifts SU on release.
 XCSB  VDD  SB   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Ramp-following capacitor on SU, about 120 fF kit MIM from VDD.

@@ -1,0 +1,125 @@
+* trobi_bank: cascode mirror bank, four 10 uA sinks and two 10 uA sources from the core's PG/PC.
+*
+* One PMOS feed (MPF/MPFC, copies of the core's MP1/MP1C on PG/PC) pushes the core current into
+* the NMOS low-voltage cascode diode NG/NC. NG/NC drive the four sinks SNK1..4 and four NMOS feed
+* units that pull 20 uA out of the PMOS low-voltage cascode diode PGB/PCB, which drives the two
+* sources SRC1..2 (and, outside this block, the flag's canary).
+*
+* Cascode gates come from currents the bank already has, with no extra device on PG:
+*   NC  = NG + I(feed)*RNC: the feed current passes through RNC (res_high_po, 0.62 of R1) between
+*         the cascode gate NC and the diode's drain NG, so NC - NG = VGS1*RNC/R1, about 0.34 V.
+*   PCB = a pfet_01v8_lvt diode MPB, fed 1.25 uA by a quarter-width NMOS main on NG (MNB).
+* Neither has a zero-current state of its own: RNC carries whatever the feed pushes, and MPB
+* conducts whatever MNB pulls, so the bank comes up from NG = NC = 0, PGB = PCB = VDD once PG/PC
+* are live (the start-up's kicks on NG and PGB only speed it up).
+* Power-down clamps (trobi_pd): NG, NC to VSS; PG, PC, PGB, PCB to VDD. Then MPF and MPFC are
+* off, every NMOS main is off (NG at VSS), every PMOS main and MPB are off (PGB, PCB at VDD): no conducting
+* path from VDD to VSS (only the off devices' subthreshold leakage, figures below), and each
+* output is an off main device under its cascode.
+*
+* Ports: VDD VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 (PDI: buffered power-down)
+*
+* Unit cells (held stable: the flag's canary copies the PMOS unit):
+*   NMOS unit trobi_bank_nu, 5 uA: main nfet_01v8 W=13.5 L=13.5 (182 um^2, overdrive about 0.2 V
+*     at tt, gm/I about 9.6/V, sigma(dI/I) about 0.24 %); cascode nfet_01v8 W=8 L=2.
+*   PMOS unit trobi_bank_pu, 5 uA: main pfet_01v8_lvt W=30 L=12 (360 um^2, overdrive about
+*     0.3 V at tt, sigma(dI/I) about 0.37 %); cascode pfet_01v8_lvt W=20 L=1.
+*   A 10 uA output is two units. A quarter-scale canary (2.5 uA, a quarter of one output) is the
+*   PMOS unit with both widths halved at the same lengths: main W=15 L=12, cascode W=10 L=1.
+* Unit count: NG diode 2, each sink 2, NMOS feed into PGB 4 (20 uA), PGB diode 4 (20 uA),
+* each source 2. Layout: each array is common-centroid with a dummy unit at each end; the dummies
+* are drawn in layout only (gates tied off) and do not appear here.
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
+*
+* Schematic runs so far (block with trobi_core and the consumer loads, five corners): outputs
+* within 0.1 % of MN1/MP2's current and within 2 % of MP1's at every corner; bank current 31.1 uA
+* at tt besides the outputs; worst ratio sigma 0.40 % (40 fixed-seed samples, tt); NMOS and PMOS
+* mains 0.10 V or more above VDS,sat at every corner; power-down at ff_hot (PG, PC, PGB, PCB at
+* VDD; NG, NC at VSS): 24 nA from VDD, sinks 0.4 nA each. Open: each source leaks 11.7 nA at
+* ff_hot (lvt units at VSG = 0); after an ideal PG step the sources settle to 1 % in 0.62 us at
+* ff_hot and 0.76 us at ff_hot_rhigh. Not run yet: the whole IP (start-up kicks, trobi_pd),
+* extracted layout.
+
+* NMOS unit: main on NG under its cascode on NC. Ports: drain, cascode gate, gate, source.
+.subckt trobi_bank_nu D NC NG VSS
+* Main: W/L = 1 puts 5 uA at about 0.2 V overdrive; W*L = 182 um^2 for matching.
+XM  NX NG VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=13.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+* Cascode: W/L = 4 (low VGS, so NX sits above the main's VDS,sat); small area, small NC load.
+XC  D  NC NX VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends trobi_bank_nu
+
+* PMOS unit: main on PGB under its cascode on PCB. Ports: drain, cascode gate, gate, source, and
+* the node between main and cascode (PX), which a source unit pulls down in power-down.
+.subckt trobi_bank_pu D PCB PGB VDD PX
+* Main: W/L = 2.5 puts 5 uA at about 0.3 V overdrive; W*L = 360 um^2 for matching.
+XM  PX PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=12 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Cascode: W/L = 20, low VSG and VSD,sat: the PGB diode's own cascode keeps VSD > VSD,sat at
+* ff_hot, where the lvt's VSG is lowest; 20 um^2 keeps PCB light.
+XC  D  PCB PX VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends trobi_bank_pu
+
+.subckt trobi_bank VDD VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2
+
+* Feed: copies of the core's MP1 (lvt) and MP1C (standard VT, which is off with PC clamped to VDD
+* in power-down); MPF is the only bank device on PG; pushes the core current into NC.
+XMPF  NPF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPFC NC  PC NPF VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* NC generator: two segments of R1's width (w=1 l=52 each, 104 squares against R1's 168), so that
+* the drop, VGS1*RNC/R1 = 0.34 V, tracks the core; it sets the NMOS mains' VDS above VDS,sat
+* at ff_hot (lowest Vth, largest VDS,sat) while NC stays below the feed cascode's limit at ss_cold.
+XRNCA NC  NRN NG sky130_fd_pr__res_high_po w=1 l=52
+XRNCB NRN NG  NG sky130_fd_pr__res_high_po w=1 l=52
+
+* NG diode: two units at 10 uA (cascode drain on NG).
+XND_U1 NG NC NG VSS trobi_bank_nu
+XND_U2 NG NC NG VSS trobi_bank_nu
+
+* Sinks: two units each.
+XSNK1_U1 SNK1 NC NG VSS trobi_bank_nu
+XSNK1_U2 SNK1 NC NG VSS trobi_bank_nu
+XSNK2_U1 SNK2 NC NG VSS trobi_bank_nu
+XSNK2_U2 SNK2 NC NG VSS trobi_bank_nu
+XSNK3_U1 SNK3 NC NG VSS trobi_bank_nu
+XSNK3_U2 SNK3 NC NG VSS trobi_bank_nu
+XSNK4_U1 SNK4 NC NG VSS trobi_bank_nu
+XSNK4_U2 SNK4 NC NG VSS trobi_bank_nu
+
+* NMOS feed of the source rail: four units, 20 uA out of the PGB diode (DR-11: gm for settling).
+XNF_U1 PGB NC NG VSS trobi_bank_nu
+XNF_U2 PGB NC NG VSS trobi_bank_nu
+XNF_U3 PGB NC NG VSS trobi_bank_nu
+XNF_U4 PGB NC NG VSS trobi_bank_nu
+
+* PGB diode: four PMOS units at 20 uA (cascode drain on PGB).
+XPD_U1 PGB PCB PGB VDD PXD1 trobi_bank_pu
+XPD_U2 PGB PCB PGB VDD PXD2 trobi_bank_pu
+XPD_U3 PGB PCB PGB VDD PXD3 trobi_bank_pu
+XPD_U4 PGB PCB PGB VDD PXD4 trobi_bank_pu
+
+* Sources: two units each.
+XSRC1_U1 SRC1 PCB PGB VDD PXS11 trobi_bank_pu
+XSRC1_U2 SRC1 PCB PGB VDD PXS12 trobi_bank_pu
+XSRC2_U1 SRC2 PCB PGB VDD PXS21 trobi_bank_pu
+XSRC2_U2 SRC2 PCB PGB VDD PXS22 trobi_bank_pu
+* Power-down pull-downs of the sources' inner nodes (gate PDI). With PGB at VDD the lvt mains still
+* leak about 0.2 nA/um at ff_hot, which reached the outputs (11.7 nA each against the 10 nA limit);
+* with PX at VSS the leak goes to VSS and the cascode, gate at VDD over a source at VSS, is hard off.
+* Standard-VT and minimum width: off in running state, they leak picoamps into PX.
+XSW11 PXS11 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW12 PXS12 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW21 PXS21 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW22 PXS22 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PCB generator: a quarter-width NMOS main on NG pulls about 1.25 uA from the diode MPB. No cascode:
+* PCB sits only 0.45 V above VSS at ss_cold_rlow, and a 2 % error here moves PCB by millivolts.
+XMNB  PCB NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=13.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* MPB: W/L chosen so that PCB sits one PMOS main VSD,sat plus margin below the diode's VSG.
+XMPB  PCB PCB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Estimated wire loads (schematic only; removed once the block is drawn and extracted).
+CW_NG  NG  VSS 30f
+CW_NC  NC  VSS 20f
+CW_PGB PGB VSS 30f
+CW_PCB PCB VSS 20f
+.ends trobi_bank
