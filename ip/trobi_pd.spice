@@ -29,13 +29,14 @@ XSN3 SNA  PDB  VDD  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XIP  PDI  PDB  VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN  PDI  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Clamps to VDD, gate PDB (on in power-down). L=0.5 keeps their leakage in running state well under
-* 1 nA against the rails' microamps; W=1 pulls a rail through its pF within 100 ns.
-XCPG  PG   PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPC  PC   PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPGB PGB  PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPCB PCB  PDB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Clamps to VSS, gate PDI (on in power-down).
+* Clamps to VDD, gate PDB (on in power-down). Standard VT: an lvt clamp leaked about 200 nA into its
+* rail at ff_hot while running (2 % of PG's current, 8 % of PC's); pfet_01v8 leaks picoamps, and at
+* VSG = VDD W=1 L=0.5 still pulls a rail through its pF within 100 ns.
+XCPG  PG   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPC  PC   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPGB PGB  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPCB PCB  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clamps to VSS, gate PDI (on in power-down); nfet_01v8 off leaks picoamps.
 XCNX  NX   PDI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCNY  NY   PDI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCNG  NG   PDI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
