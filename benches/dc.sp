@@ -1,7 +1,8 @@
 * Trobi dc bench: the whole circuit (trobi_nets, start-up on its own supply) after a 100 ns supply
 * ramp, read at the end of 5 us with no step limit. Prints each output (iout_ua, six values), the
 * quiescent current less the two delivered sources (iq_ua), the start-up branch's current
-* (istart_na), and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold).
+* (istart_na), and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold),
+* and the saturation margins of the core's mirror and cascode devices.
 
 * --- include
 .include ip/trobi_nets.spice
@@ -23,10 +24,10 @@ Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 .control
 save i(vsup) i(vmsu) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2) v(vddi)
 + v(xdut.pg) v(xdut.ny) v(xdut.nx) v(xdut.xcore.np1) v(xdut.xcore.np2)
-+ @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n $&tstop
 meas tran a_snk1 avg i(vm_snk1) from=$&t1 to=$&tstop
 meas tran a_snk2 avg i(vm_snk2) from=$&t1 to=$&tstop
@@ -43,9 +44,10 @@ meas tran v_dd  avg v(vddi)    from=$&t1 to=$&tstop
 meas tran v_np1 avg v(xdut.xcore.np1) from=$&t1 to=$&tstop
 meas tran v_np2 avg v(xdut.xcore.np2) from=$&t1 to=$&tstop
 meas tran s_mp1  avg @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
+meas tran s_mp1c avg @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8[vdsat] from=$&t1 to=$&tstop
 meas tran s_mn2  avg @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
 meas tran s_mp2  avg @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]  from=$&t1 to=$&tstop
-meas tran s_mp2c avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+meas tran s_mp2c avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8[vdsat] from=$&t1 to=$&tstop
 * outputs in uA, six values under one name
 let o1 = a_snk1*1e6
 let o2 = a_snk2*1e6
@@ -75,5 +77,8 @@ let m_mp1 = v_dd - v_np1 - abs(s_mp1)
 let m_mp2 = v_dd - v_np2 - abs(s_mp2)
 echo "margin_mp1_v = $&m_mp1"
 echo "margin_mp2_v = $&m_mp2"
+* the diode side's cascode: VSD(MP1C) - VSDsat, with VSD(MP1) + VSD(MP1C) = VSG(MP1)
+let m_mp1c = v_np1 - v_pg - abs(s_mp1c)
+echo "margin_mp1c_v = $&m_mp1c"
 .endc
 .end

@@ -31,21 +31,25 @@ XR1B NR1 NR2 VSS sky130_fd_pr__res_high_po w=1 l=42
 XR1C NR2 NR3 VSS sky130_fd_pr__res_high_po w=1 l=42
 XR1D NR3 VSS VSS sky130_fd_pr__res_high_po w=1 l=42
 
-* PMOS mirror, lvt at low overdrive (VSG about 0.53 V at tt, 0.73 V at ss_cold) for headroom.
-* Its mismatch moves every output alike, never a ratio.
-XMP1  NP1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* PMOS mirror, lvt at W/L = 20: VSG about 0.6 V at tt, 0.79 V at ss_cold, 0.36 V at ff_hot. Low
+* enough for the diode-side stack at ss_cold, high enough that the low-voltage cascode keeps a window
+* at ff_hot (at W/L = 40, VSG fell to 0.29 V there and left MP1C no room). Its mismatch moves every
+* output alike, never a ratio.
+XMP1  NP1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Cascodes of standard VT: in power-down an lvt pair leaked 115 nA from VDD into NX's clamp at
 * ff_hot (2 nA/um); pfet_01v8 leaks 11 pA for the same W. Their higher VSG (1.0 V at tt) only
 * lowers PC, which costs no headroom.
 XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Cascode bias: MN3, a quarter of MN1 on NY, sinks 2.5 uA from the diode MPB (pfet_01v8 like the
-* cascodes, W/L = 1 against their 40, at a quarter of the current), so VSG(MPB) exceeds VSG(MP1C)
-* by 0.15 to 0.22 V and MP1/MP2 keep that much VSD, above their saturation at every corner.
+* Cascode bias: PC follows PG one NMOS VGS down. MNF is a follower from PG, loaded by MN3 (a
+* quarter of MN1 on NY, about 2.5 uA). VSD(MP1) = VSG(MP1) + VGS(MNF) - VSG(MP1C) then stays
+* between the two devices' saturation voltages at every corner. PC tracks PG, so the cascodes can
+* never starve the mirror: a PC made by a PMOS diode on MN3 alone floated up with VDD while NY
+* was low, and the core stuck at 2 uA with NX at the rail after a 100 us ramp at ff_hot.
+XMNF VDD PG PC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compensation: kit MIM capacitor from NX to VSS makes NX the dominant pole (about 2 pF).
 XCX NX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

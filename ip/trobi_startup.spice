@@ -1,9 +1,10 @@
 * trobi_startup: start-up injector of the core, cut off by the core's own current.
 *
-* SU is high whenever the core is not running. While SU is high, MS1 pulls the mirror gate PG
-* down and MS2 the cascode gate PC (a dead cascode gate would deadlock the start), and two kick
-* devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 pulls the
-* source rail PGB down. MS3, a replica of the core's reference device on NY, sinks microamps once the
+* SU is high whenever the core is not running. While SU is high, MS1 lifts the core's node NX (the
+* follower's gate) and MS2 pulls the cascode gate PC down (a dead cascode gate would deadlock the
+* start), and two kick
+* devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 and MK3 pull
+* the source rail PGB and its cascode gate PCB down. MS3, a replica of the core's reference device on NY, sinks microamps once the
 * core runs and holds SU low against the pull-up, whose running current is all this block draws.
 *
 * SU pull-up: a long grounded-gate PMOS stack from VDD to SB, then the power-down switch MSW into SU.
@@ -13,11 +14,11 @@
 * On release SB's charge shares onto SU: V(SU) = VDD*CSB/(CSB + CSU-side ground load) is about 0.7 VDD
 * whatever the length of the power-down.
 *
-* Ports: VDD VSS PDI PDB PG PC NY SU NG PGB
+* Ports: VDD VSS PDI PDB PC NX NY SU NG PGB PCB
 *   VDD is the start-up's own supply (VDDSU of trobi_nets), so its current is the start-up branch's.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger.
 
-.subckt trobi_startup VDD VSS PDI PDB PG PC NY SU NG PGB
+.subckt trobi_startup VDD VSS PDI PDB PC NX NY SU NG PGB PCB
 
 * Pull-up stack: 12 grounded-gate pfet_01v8_lvt, W=0.42 L=20 each (240 um in all), so the running
 * current stays near 60 nA at its worst point, ff, -40 C, 1.98 V (a grounded-gate PMOS peaks cold).
@@ -36,13 +37,15 @@ XST12 ST11 SB   VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 a
 
 * Power-down switch at the stack's bottom: on while PDI is low. High-VT and 1 um long, so that it leaks
 * well under 1 nA when off at ff_hot (an lvt switch leaked 9 nA through MPRE); on release it sees
-* VSG = VDD and shares CSB's charge in a few ns.
-XMSW  SU   PDI  SB  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VSG = VDD and shares CSB's charge within 20 ns (W=0.42 L=1 took 300 ns at ss_cold).
+XMSW  SU   PDI  SB  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Precharge of SB in power-down (PDB low): charges CSB to VDD within tens of ns. Standard VT: an lvt
 * device here leaked about 130 nA into SB (and so through MS3) while running at ff_hot.
 XMPRE SB   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Storage capacitor on SB, 300 fF kit MIM from VDD: its charge lifts SU on release.
-XCSB  VDD  SB   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Storage capacitor on SB, 1 pF kit MIM from VDD: its charge lifts SU on release to about 0.75 VDD
+* against SU's other 0.3 pF (CSU, gates, junctions); 300 fF gave only 0.49 VDD at ss_cold, too little
+* to turn MS1 on hard.
+XCSB  VDD  SB   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * Ramp-following capacitor on SU, about 120 fF kit MIM from VDD.
 XCSU  VDD  SU   sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * SU held low in power-down.
@@ -53,14 +56,24 @@ XMSPD SU   PDI  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 * well under 100 ns once NY passes about 0.35 V.
 XMS3  SU   NY   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Injectors. MS1 on PG: W/L 2 sinks tens of uA through the core's diode MP1 while SU is high, which
-* starts the mirror in tens of ns; MS2 on PC: the cascode gate is a light node, a small device will do.
-XMS1  PG   SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2  PC   SU   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Injectors. MS1, a follower from VDD, lifts MN2's gate NX to SU - VT while SU is high: MN2 then
+* pushes current into R1 and pulls the mirror gate PG down, and the loop takes over. It only sources,
+* so MN1 can pull NX to its own level; a pull-down on PG instead (W/L 8) clamped PG, and with it NY,
+* near 0.13 V at ss_cold, and the start never finished. MS2 pulls the cascode gate PC down (DR-6).
+* MS1 is lvt, so that NX reaches about 0.9 V from SU at ss_cold (a standard-VT follower gave 0.6 V
+* and a 0.5 us start); once the core runs its gate is at VSS and its source at NX, 1 V below: off.
+* MS2 is standard VT, so that with SU at VSS it leaks picoamps into PC.
+XMS1  VDD  SU   NX  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2  PC   SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Kicks of the bank's rails while SU is high. MK1 is a follower from VDD: NG rises at most to SU - VT
-* and the kick ends as SU falls. MK2 pulls the large PGB rail down.
-XMK1  VDD  SU   NG  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK2  PGB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and the kick ends as SU falls. MK2 pulls the large PGB rail down and MK3 its cascode gate PCB, so that
+* when the kick ends the PGB diode conducts at once through an open cascode and PGB rises to its own
+* level (with PGB kicked alone, PCB held the diode's cascode nearly off and PGB stayed at VSS for
+* 0.3 us after the kick). W/L 8: the rails carry several pF of unit gates, which their own 10 and
+* 20 uA slew at only a few V/us.
+XMK1  VDD  SU   NG  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2  PGB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK3  PCB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Estimated wire loads (schematic only; removed once the block is drawn and extracted).
 CW_SU  SU  VSS 15f
