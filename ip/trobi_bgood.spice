@@ -5,7 +5,7 @@
 * PGB/PCB, carries a quarter of MP1's current as the bank copies it. The window is open when
 * 0.9 < I(MR)/I(MC) < 1.1. During a rise NY is short of its final value and MR, steep in NY, is far
 * below the canary (DR-7); with MP2 out of headroom NX falls and the same happens (DR-12).
-* The canary's drain sits on a copy of the consumer load plus about 50 mV (diode MCD, resistor RC),
+* The canary's drain sits on a copy of the consumer load plus about 150 mV (diode MCD, resistor RC),
 * so it leaves regulation before any source output does.
 * Comparison: MR's current goes into the PMOS diode RP (5 units), the canary's into the NMOS diode
 * CG (5 units). The stacked replica runs at about 0.90 of the canary (0.87 to 0.92 over corners), so
@@ -44,25 +44,30 @@ XMR1  RP  NY  NR1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd
 XMR2  NR1 NY  NR2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR3  NR2 NY  NR3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR4  NR3 NY  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Replica load: PMOS diode of 5 units, 0.45 uA each. pfet_01v8 (Avt 5.86 against the lvt's 10.9) for
-* matching in a small area: 16 um^2 a unit, sigma(dI/I) about 0.8 %; its 112 um^2 in all settle RP
-* in
-* about 0.3 us after release (lvt units of 80 um^2 took 1 us and delayed the window).
-XMRD1 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD2 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD3 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD4 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD5 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica load: PMOS diode of 5 units, 0.45 uA each, 16 um^2 a unit (sigma(dI/I) about 1.5 %); its
+* 80 um^2 in all settle RP in about 0.3 us after release (units of 80 um^2 took 1 us and delayed the
+* window). lvt, so that the replica keeps its current down to a supply of about 0.8 V: with
+* pfet_01v8 (VSG near 1 V) the replica lost headroom on a 10 us ramp at ff_hot just as the canary
+* did, the ratio stayed near 1 and the window opened with the outputs 30 to 50 % low. The window's
+* mirror devices MPA/MPB are of the same kind.
+XMRD1 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD2 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD3 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD4 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD5 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Canary: the bank's PMOS unit (main W=30 L=12, cascode W=20 L=1, 5 uA) with both widths halved:
 * 2.5 uA, a quarter of one 10 uA source output.
 XMC   CM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMCC  CD  PCB CM  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Consumer copy plus 50 mV: the 5-unit diode CG runs at the consumer's current density
+* Consumer copy plus about 150 mV: the 5-unit diode CG runs at the consumer's current density
 * (nfet_01v8 W=4 L=1 at 10 uA, 2.5 uA per unit W/L) but its long units sit about 40 mV lower, so RC
-* (about 36 kOhm, 90 mV at 2.5 uA) puts CD 49 mV above the consumer at tt (30 to 62 mV over the
-* five corners, simulated).
-XRC   CD  CG  VSS sky130_fd_pr__res_high_po w=1 l=108
+* (two segments, about 76 kOhm, 190 mV at 2.5 uA) puts CD about 150 mV above the consumer. With
+* 50 mV (one 36 kOhm segment) the canary kept its current on a 10 us ramp at ff_hot until VDD was
+* 30 mV below the point where the sources entered their 5 % band, and the flag led them by 0.16 us:
+* an output 5 % short must close a window that opens at 10 %, so the canary needs the larger offset.
+XRC   CD  CG1 VSS sky130_fd_pr__res_high_po w=1 l=114
+XRC2  CG1 CG  VSS sky130_fd_pr__res_high_po w=1 l=114
 * Canary load: NMOS diode of 5 units, 0.5 uA each; W*L = 20 um^2 a unit, sigma(dI/I) about 0.6 %.
 XMCD1 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD2 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,10 +77,10 @@ XMCD5 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4
 
 * --- Window comparator ----------------------------------------------------------------------------
 * Low side (CA): one RP unit against 0.81 of a CG unit (W 1.62 against 2, same length and W bin).
-XMPA  CA  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA  CA  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNA  CA  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=10 nf=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
 * High side (CB): one RP unit against 0.985 of a CG unit (W 1.97).
-XMPB  CB  RP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB  CB  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB  CB  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.97 l=10 nf=1 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
 
 * --- Reset logic (static CMOS, nfet_01v8 and pfet_01v8 at L=0.5) ---------------------------------
