@@ -1,7 +1,7 @@
 * Trobi dc bench: the whole circuit (trobi_nets, start-up on its own supply) after a 100 ns supply
 * ramp, read at the end of 5 us with no step limit. Prints each output (iout_ua, six values), the
 * quiescent current less the two delivered sources (iq_ua), the start-up branch's current
-* (istart_na), and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold),
+* (istart_na), each output's compliance margin, and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold),
 * and the saturation margins of the core's mirror and cascode devices.
 
 * --- include
@@ -28,6 +28,21 @@ save i(vsup) i(vmsu) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm
 + @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8[vdsat]
+save v(snk1) v(snk2) v(snk3) v(snk4) v(src1) v(src2) v(xdut.pgb)
+save @m.xdut.xbank.xsnk1_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk1_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk2_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk2_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk3_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk3_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk4_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsnk4_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xsrc1_u1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbank.xsrc1_u1.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbank.xsrc2_u1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbank.xsrc2_u1.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbank.xnf_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xnf_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n $&tstop
 meas tran a_snk1 avg i(vm_snk1) from=$&t1 to=$&tstop
 meas tran a_snk2 avg i(vm_snk2) from=$&t1 to=$&tstop
@@ -80,5 +95,42 @@ echo "margin_mp2_v = $&m_mp2"
 * the diode side's cascode: VSD(MP1C) - VSDsat, with VSD(MP1) + VSD(MP1C) = VSG(MP1)
 let m_mp1c = v_np1 - v_pg - abs(s_mp1c)
 echo "margin_mp1c_v = $&m_mp1c"
+* compliance, V: each output's node against the saturation voltages of its unit's main and cascode
+* (unit 1 of each output; 0.1 V wanted), and the PGB diode side: PGB against the NMOS feed stack
+meas tran v_snk1 avg v(snk1) from=$&t1 to=$&tstop
+meas tran sm_snk1 avg @m.xdut.xbank.xsnk1_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+meas tran sc_snk1 avg @m.xdut.xbank.xsnk1_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+let m_snk1 = v_snk1 - abs(sm_snk1) - abs(sc_snk1)
+echo "margin_snk1_v = $&m_snk1"
+meas tran v_snk2 avg v(snk2) from=$&t1 to=$&tstop
+meas tran sm_snk2 avg @m.xdut.xbank.xsnk2_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+meas tran sc_snk2 avg @m.xdut.xbank.xsnk2_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+let m_snk2 = v_snk2 - abs(sm_snk2) - abs(sc_snk2)
+echo "margin_snk2_v = $&m_snk2"
+meas tran v_snk3 avg v(snk3) from=$&t1 to=$&tstop
+meas tran sm_snk3 avg @m.xdut.xbank.xsnk3_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+meas tran sc_snk3 avg @m.xdut.xbank.xsnk3_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+let m_snk3 = v_snk3 - abs(sm_snk3) - abs(sc_snk3)
+echo "margin_snk3_v = $&m_snk3"
+meas tran v_snk4 avg v(snk4) from=$&t1 to=$&tstop
+meas tran sm_snk4 avg @m.xdut.xbank.xsnk4_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+meas tran sc_snk4 avg @m.xdut.xbank.xsnk4_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+let m_snk4 = v_snk4 - abs(sm_snk4) - abs(sc_snk4)
+echo "margin_snk4_v = $&m_snk4"
+meas tran v_src1 avg v(src1) from=$&t1 to=$&tstop
+meas tran sm_src1 avg @m.xdut.xbank.xsrc1_u1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+meas tran sc_src1 avg @m.xdut.xbank.xsrc1_u1.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+let m_src1 = v_dd - v_src1 - abs(sm_src1) - abs(sc_src1)
+echo "margin_src1_v = $&m_src1"
+meas tran v_src2 avg v(src2) from=$&t1 to=$&tstop
+meas tran sm_src2 avg @m.xdut.xbank.xsrc2_u1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+meas tran sc_src2 avg @m.xdut.xbank.xsrc2_u1.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat] from=$&t1 to=$&tstop
+let m_src2 = v_dd - v_src2 - abs(sm_src2) - abs(sc_src2)
+echo "margin_src2_v = $&m_src2"
+meas tran v_pgb avg v(xdut.pgb) from=$&t1 to=$&tstop
+meas tran sm_nf avg @m.xdut.xbank.xnf_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+meas tran sc_nf avg @m.xdut.xbank.xnf_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
+let m_pgb = v_pgb - abs(sm_nf) - abs(sc_nf)
+echo "margin_pgb_side_v = $&m_pgb"
 .endc
 .end

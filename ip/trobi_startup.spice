@@ -4,8 +4,9 @@
 * follower's gate) and MS2 pulls the cascode gate PC down (a dead cascode gate would deadlock the
 * start), and two kick
 * devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 and MK3 pull
-* the source rail PGB and its cascode gate PCB down. MS3, a replica of the core's reference device on NY, sinks microamps once the
-* core runs and holds SU low against the pull-up, whose running current is all this block draws.
+* the source rail PGB and its cascode gate PCB down. MS3, a replica of the core's reference device on
+* NY, sinks microamps once the core runs and holds SU low against the pull-ups; the stack's running
+* current is all this block draws.
 *
 * SU pull-up: a long grounded-gate PMOS stack from VDD to SB, then the power-down switch MSW into SU.
 * Two capacitors from VDD keep SU with the supply: CSU on SU, so SU follows any supply ramp, and CSB
@@ -13,6 +14,20 @@
 * (the stack alone, at tens of nA, would need microseconds), MSW isolates SB, and MSPD holds SU low.
 * On release SB's charge shares onto SU: V(SU) = VDD*CSB/(CSB + CSU-side ground load) is about 0.7 VDD
 * whatever the length of the power-down.
+*
+* SU latch: the inverter MLN/MLP on SU drives SUN, the gate of a current-limited pull-up MLU into SU.
+* Once SU passes the inverter's trip point (0.54 to 0.65 V), MLU takes it close to VDD and holds it
+* there until MS3 sinks more than MLU's 0.76 to 2.4 uA, so SU's level no longer depends on how much
+* charge the capacitors brought. MS3 carries 7.8 to 12.4 uA at the operating point, so the latch snaps
+* low as the core comes up; with SU low, SUN is at VDD and MLU is off: no running current.
+* Failure met without it (brownout bench, supply to 0 V in 100 ns for 2 or 20 us): as VDD fell, CSU
+* dragged SU to about -0.58 V, where the junctions on SU clamp it and its charge is lost (it had crept
+* back only to -0.22 V after 20 us at ss_cold). On the return SU reached only 0.92 V at ss_cold, MS1
+* lifted NX to 0.42 V, the core started 1.1 to 1.6 us after the supply was final, and the outputs
+* settled 2.28 to 2.70 us after it. With the latch SU crosses the trip point within the 100 ns ramp,
+* reaches 1.2 to 1.3 V within 0.2 us of the supply's end (ss_cold and tt), and the outputs settle in
+* 1.28 to 1.33 us at ss_cold (1.10 to 1.62 us over the five corners; simulated). The flag's stored
+* charge in a collapse is the flag block's to discharge.
 *
 * Ports: VDD VSS PDI PDB PC NX NY SU NG PGB PCB
 *   VDD is the start-up's own supply (VDDSU of trobi_nets), so its current is the start-up branch's.
@@ -75,7 +90,21 @@ XMK1  VDD  SU   NG  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XMK2  PGB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK3  PCB  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Latch. MLN/MLP: inverter with its trip point near an NMOS threshold (0.58 V at ss, -40 C, 1.62 V;
+* 0.54 to 0.65 V over ss/tt/ff and -40/27/125 C, simulated), well below the 0.92 V that CSU alone gives
+* SU after a collapse at ss_cold. A wide standard-VT NMOS against a weak long PMOS sets that point;
+* standard VT, since MLN is off with SU at VSS while the core runs and in power-down.
+XMLN  SUN  SU   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLP  SUN  SU   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MLU: the latch's pull-up, long to limit its current to 0.76 uA at ss, -40 C, 1.62 V and 2.4 uA at its
+* worst point, ff, -40 C, 1.98 V (VSD = VDD/2, simulated), so that MS3 overpowers it at least four
+* times at the operating point (4.6 times at ff, 125 C, 1.98 V) and SU falls as the core comes up.
+* 0.76 uA lifts SU's load (about 0.25 pF, estimated) by its last 0.4 V in about 0.15 us at ss_cold.
+* Off (VSG = 0) while the core runs and in power-down: pfet_01v8, picoamps.
+XMLU  SU   SUN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Estimated wire loads (schematic only; removed once the block is drawn and extracted).
 CW_SU  SU  VSS 15f
 CW_SB  SB  VSS 5f
+CW_SUN SUN VSS 5f
 .ends trobi_startup

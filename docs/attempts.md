@@ -1,0 +1,28 @@
+# Attempts on rows not met
+
+Each row that stays unmet is tried at least three times before it may stand as out of reach; every
+attempt is recorded here with what was changed, the run that judged it and its figure. All runs are
+schematic runs of `signoff sim signoff/trobi.toml BENCH --corner C`.
+
+## startup_lead_100u (locked row: flag rise after every output is within 5 %, 100 us ramp, >= 0 us)
+
+Failing case: on a 100 us ramp the window of trobi_bgood opens while the supply is near 1.0 V; the
+outputs are then 28 % short because the bank's feed and the sources lack headroom.
+
+1. Canary offset raised from about 50 mV to about 150 mV above the consumer copy (two RC segments).
+   startup bench, ff_hot, 10 us ramp: lead -0.16 us before and after; no effect (the replica, not the
+   canary, was the branch that lost headroom on that ramp).
+2. Replica diode and window mirrors made lvt (the replica keeps its current down to about 0.8 V).
+   startup bench: the 10 us ramp met at every corner (ff_hot +0.72 us); the 100 us ramp still fails:
+   tt -2.61 us, ff_hot -11.82 us, ff_hot_rhigh -9.36 us (ss_cold +2.68, ss_cold_rlow +2.08). The steep
+   replica (core not yet final) and the starved canary (headroom) fall together and cancel in one ratio.
+ATTEMPT3_WINDOW
+
+## brownout_settle_collapse and brownout_lead_collapse (project rows, DR-8)
+
+Failing case: after a collapse of the supply to 0 V (2 or 20 us, 100 ns edges) BGOOD keeps about
+0.5 V of charge and reads high as the supply returns through 0.5 to 1.1 V; and SU, dragged below VSS
+by its capacitors during the collapse, returns to only 0.92 V at ss_cold, so the core restarts slowly.
+
+0. As first built (brownout bench): lead -1.2 us (tt) to -2.5 us (ss_cold), settle 2.7 us at ss_cold.
+ATTEMPT1_BROWNOUT

@@ -1,0 +1,72 @@
+# Design failures met on the way
+
+Each note: what failed, the cause, the fix. Figures are from schematic runs of the named bench and
+corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scratch deck where said).
+
+## Core
+- **Cascode bias starved the mirror after a slow ramp (ff_hot, 100 us ramp, startup bench).** The core
+  stuck at 2.3 uA with NX at the rail and PG pulled down to NY through MN2. Cause: PC came from a PMOS
+  diode fed by MN3 on NY; with NY low, PC floated up with VDD and the cascode MP1C throttled the mirror.
+  Fix: PC follows PG through the NMOS follower MNF (PC = PG - VGS), so the cascodes open whenever PG is
+  low.
+- **Low-voltage cascode left no window at ff_hot.** With MP1/MP2 at W/L = 40, VSG fell to 0.29 V at
+  ff_hot and MP1 sat at VSD = VSDsat - 14 mV at ss_cold (dc bench margins). Fix: W/L = 20 (VSG 0.36 V at
+  ff_hot) and the follower's VGS set so that both MP1 and MP1C keep positive margins at all corners.
+- **Cascodes leaked in power-down (scratch deck, ff_hot).** An lvt pair MP2/MP2C leaked 115 nA from VDD
+  into NX's clamp. Fix: cascodes of standard VT (11 pA for the same width).
+
+## Start-up
+- **Start-up branch over its limit while running (dc bench, ff_hot: 136 nA).** Cause: the lvt precharge
+  device MPRE leaked into SB and through MS3. Fix: MPRE of standard VT (7 nA in all).
+- **Storage switch leaked in power-down (scratch deck, ff_hot: 9 nA).** Fix: MSW of high VT.
+- **Injector clamped PG and the start never finished (pdrelease bench, ss_cold).** Cause: MS1, made
+  strong (W/L 8) to speed the start, pulled PG down to about 0.13 V; NY cannot rise above PG through MN2,
+  so MS3 never cut SU. Fix: MS1 became a follower that lifts NX (MN2's gate) instead of pulling PG.
+- **Slow charge sharing on release (pdrelease bench, ss_cold: settle 1.99 us, flag 3.28 us).** Cause:
+  a 300 fF storage capacitor lifted SU to only 0.49 VDD, through a weak switch, so MS1 and the kicks
+  barely conducted. Fix: 1 pF storage capacitor, stronger switch, lvt follower MS1 (settle 1.22 us,
+  flag 2.42 us).
+- **PGB over-kicked (pdrelease bench, ss_cold).** Cause: MK2 pulled PGB to VSS while PCB stayed high,
+  so the PGB diode's cascode was nearly off and PGB stayed at VSS for 0.3 us after the kick. Fix: MK3
+  pulls PCB down with PGB.
+
+## Power-down
+- **Input buffer leaked 0.83 uA in power-down (scratch deck, ff_hot).** Cause: lvt PMOS in the Schmitt
+  trigger. Fix: logic devices as in the kit's cells (pfet_01v8_hvt).
+- **Clamps to VDD leaked into their rails while running (about 200 nA each at ff_hot, reported by the
+  flag block's characterisation).** Cause: lvt clamps. Fix: standard-VT clamps.
+- **A VSS clamp on a PMOS-diode rail is a short.** The plan clamped PC and PCB to VSS; their
+  generators are PMOS diodes, which would then conduct tens of uA. Fix: PC and PCB clamp to VDD; the
+  dead-cascode start of DR-6 is covered by MS2 (PC) and MK3 (PCB).
+
+## Bank
+- **Sources leaked 11.7 nA each in power-down at ff_hot (limit 10 nA; pd bench).** Cause: lvt PMOS
+  mains at VSG = 0. Fix: power-down pull-downs on each source unit's inner node (0.07 nA).
+- **PGB diode cascode in triode at ff_hot; NMOS mains 0.07 V above VDS,sat at ff_hot; feed leaked
+  215 nA in power-down** (bank scratch decks). Fixes: cascode W=20 L=1; RNC raised to 104 squares; a
+  standard-VT feed cascode with PC clamped to VDD.
+- **Standard-VT cascodes on the PMOS units (tried, rejected).** They pulled PCB to 0.1 V at ss_cold and
+  the sources came out 1.2 to 3.2 times too large.
+
+## Flag
+- **Replica in another model width bin.** A single W=2.5 L=2 replica ran 5 to 22 % below a quarter of
+  MN1 over corners. Fix: four MN1-size devices in series, window centred on the measured ratio.
+- **Window closed at ff_hot.** An lvt clamp on a comparator node leaked 85 nA against a 50 nA margin.
+  Fix: standard-VT clamps and logic.
+- **Flag before the outputs on a 10 us ramp (startup bench, ff_hot: lead -0.16 us).** Cause: the
+  replica's diode (standard VT, VSG near 1 V) lost headroom together with the canary, the ratio stayed
+  near 1 and the window opened with the outputs 30 to 50 % low. Fix: the replica's diode and the
+  window's mirror devices are lvt (lead +0.72 us).
+- **Flag before the outputs on a 100 us ramp (startup bench; tt -2.6 us, ff_hot -11.8 us,
+  ff_hot_rhigh -9.4 us).** Cause: the steep replica (core not yet final) and the starved canary
+  (headroom) fall together and cancel in one ratio. See docs/attempts.md.
+
+## Benches and measurement
+- **Ammeters read 1.4 % off with every node settled (pdrelease bench, ff_hot_rhigh, 1 ns step).**
+  Cause: trapezoidal integration rang on the consumers' large diode nodes. Fix: Gear integration for
+  every run (`[spice] options` in signoff/trobi.toml); the 1 ns and 0.1 ns runs now agree.
+- **Nodeset on a net that does not exist (ngspice warns and ignores it).** The start-up node is
+  `xdut.su` (a trobi_nets net), not `xdut.xsu.su`. Fixed in benches/nodesets.sp; a stale PC nodeset
+  also let 3 of 40 bank mismatch samples settle in the off state until it was updated.
+- **final.raw refused as garbled** when a deck's save list began with a vector also written to
+  final.raw (ngspice writes it twice). The decks save v(vddi) first.

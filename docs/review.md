@@ -1,0 +1,27 @@
+# Trobi review table
+
+Each finding of the plan's design review (DR-1 to DR-13) and of the second review of the plan (R2-1,
+R2-2), with the test or run that covers it and its status today. "Met" means met on the schematic in
+the sign-off run named at the end; no block is drawn yet, so no row is met extracted.
+
+| finding | covered by | status today |
+|---|---|---|
+| DR-1 sinks without headroom into the consumer | fixture: pfet_01v8_lvt diode W=40 L=1 consumers; dc bench prints each output's compliance margin (margin_snk*_v, margin_src*_v) at every point of the iout_range grid; line rows at every corner | met: see the headroom table below |
+| DR-2 BGOOD floating high in power-down | function_flag_pd and pd_supply rows; every high-impedance gate node of trobi_bgood has a power-down clamp, BGOOD driven low | met at every corner |
+| DR-3 PD net with two drivers | PD drives only the Schmitt input in trobi_pd, which makes PDI and PDB; function and pd benches drive PD from a kit buffer | met (function, pd rows) |
+| DR-4 core output stack at ss_cold_rlow | MN2 wide, its body on NY; dc bench prints margin_core_diode_v and margin_core_out_v at every grid point | met: see the headroom table below |
+| DR-5 start-up current not measurable | trobi_nets has port VDDSU; the dc bench feeds it through its own ammeter (istart_na); startup_branch row over the vdd x temp grid | met at every corner |
+| DR-6 dead cascode gate deadlocks the start | MS2 pulls PC low and MK3 pulls PCB low while SU is high; PC now also follows PG (MNF), so it cannot starve the mirror; startup and pdrelease decks prebias PG, PC, PGB, PCB to VDD through 1 GOhm | met (startup, pdrelease rows). Changed from the plan: PC and PCB clamp to VDD in power-down (their generators are a follower and a PMOS diode; a VSS clamp on the PMOS diode would draw tens of uA) |
+| DR-7 comparator high through the rise | window comparator in trobi_bgood; startup_lead and pdrelease_lead rows | WINDOW_STATUS |
+| DR-8 supply collapse or dip leaves the flag wrong | brownout bench, project rows brownout_* (2 and 20 us collapses, 10 us dip to 1.0 V) | BROWNOUT_STATUS |
+| DR-9 start-up pull-up at the wrong corner, too slow | stack of 12 pfet_01v8_lvt W=0.42 L=20; 1 pF storage capacitor and 120 fF ramp capacitor; startup_branch row over the whole grid (ff at -40 C included); startup and pdrelease rows at ss corners | met |
+| DR-10 negative start-up figures, wrong end state passing | measure/trobi_measure.py definitions; tests/test_measure.py cases slow_ramp, flag_bounce, wrong_end beside exp_rise, exp_fall and the garbled files | met (29 tests pass) |
+| DR-11 bank too slow in its share | PGB diode of four 5 uA units (20 uA); SU-gated kicks on NG, PGB and PCB; startup_settle rows at ff_hot_rhigh and ss_cold | met: settling SETTLE_RANGE |
+| DR-12 lost core headroom on a slow ramp | replica of MN1 against the bank's canary; startup_lead_10u and startup_lead_100u rows | see DR-7 |
+| DR-13 CI on two cores | start-up decks end 4 us after the supply is final; dc and mismatch are 5 us runs without a step limit; decks save only what they measure; CI time recorded in README | CI_TIME_STATUS |
+| R2-1 short power-down leaves the start-up's storage node empty | in power-down MPRE charges the storage node SB to VDD at once and a 1 pF capacitor holds it; project rows pdpulse_settle, pdpulse_flag, pdpulse_lead run the circuit first, then pulse PD for 0.1, 1 and 10 us | met at every corner |
+| R2-2 flag_lead_us from the last rise hides an early false flag | flag_lead_us now takes the first rise of BGOOD after the ramp, release or brownout begins (flag_us keeps the last rise); test case tests/cases/early_flag must give a negative lead | met (test passes); the brownout and 100 us start-up rows now catch such early rises |
+
+## Headroom at the slow corners (DR-1, DR-4)
+
+HEADROOM_TABLE
