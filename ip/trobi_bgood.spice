@@ -1,40 +1,57 @@
-* trobi_bgood: bias-good flag. A window comparator between the core's two branches, then an RC timer.
+* trobi_bgood: bias-good flag. Two current comparisons, both needed to open a window, then a timer.
 *
-* Replica MR1-4, a quarter of the core's MN1 on NY, carries a quarter of MP2's current (MN1 sinks what
-* MP2 sources once NX has settled). Canary MC/MCC, a quarter-scale copy of one source output on
-* PGB/PCB, carries a quarter of MP1's current as the bank copies it. The window is open when
-* 0.9 < I(MR)/I(MC) < 1.1. During a rise NY is short of its final value and MR, steep in NY, is far
-* below the canary (DR-7); with MP2 out of headroom NX falls and the same happens (DR-12).
-* The canary's drain sits on a copy of the consumer load plus about 150 mV (diode MCD, resistor RC),
-* so it leaves regulation before any source output does.
-* Comparison: MR's current goes into the PMOS diode RP (5 units), the canary's into the NMOS diode
-* CG (5 units). The stacked replica runs at about 0.90 of the canary (0.87 to 0.92 over corners), so
-* the window is centred there: node CA, one RP unit against 0.81 of a CG unit, is high while
-* I(MR)/I(MC) is above 0.9 of its running value; node CB, one RP unit against 0.985 of a CG unit, is
-* low while it is below 1.1 of it. WO = CA and not CB.
+* Replica MR1-4, a quarter of the core's MN1 on NY, carries a quarter of MP2's current (MN1 sinks
+* what MP2 sources once NX has settled). Three canaries copy the bank's PMOS source unit on PGB/PCB:
+*   C2 (MC/MCC, an eighth of a 10 uA output) drains into an NMOS diode with no offset: it has the
+*      headroom of a source output and follows the bank's PGB/NG state, not its own drain;
+*   C1 (MH/MHC, a sixteenth) drains into a consumer copy raised by one lvt VGS (MHO over MHD): it
+*      loses its current at a higher supply than the bank's feed or any output does;
+*   C3 (MU/MUC), C1's unstarved twin, drains into the comparator node CH.
+* 1. Rise complete, node CA and CB: replica against C2, 0.91 < I(MR)/I(C2) / 1.83 < 1.10, where
+*    1.83 is the running ratio (1.80 to 1.86 over the five corners and tt at -40/125 C and
+*    1.62/1.98 V).
+*    During a rise NY is short of its final value and MR, steep in NY, is far below C2 (DR-7); with
+*    MP2 out of headroom NX falls and the same happens (DR-12).
+* 2. Headroom, node CH: C1 against C3; CH is low (window may open) while I(C1) > 0.85 I(C3).
+* WO = CA and not CB and not CH. One comparison could not tell "core not final" (replica low) from
+* "headroom lost" (canary low): on a 100 us ramp at ff_hot, at VDD = 0.99 V, the replica carried
+* 75 % of its final current and a starved quarter-scale canary 69 %, the ratio sat inside the window
+* and the flag rose 11.8 us before the outputs were within 5 % (simulated). Probes on that ramp also
+* showed that the outputs' shortfall below 1.2 V came from the bank's feed (sinks and sources
+* alike), so an unstarved canary followed the outputs within 1 % and its ratio to the replica stayed
+* inside the window from 0.96 V up; only a canary that needs more supply than the feed closes it.
+* Comparison: MR's current goes into the PMOS diode RP (5 units), C2's into the NMOS diode C2G (3
+* units), C1's into MHD. CA: one RP unit against one C2G unit; CB: one RP unit against 1.21 C2G
+* units; CH: C3 against 1.175 of MHD (XMNH).
 * Timer: while WO is high, MT1/MT2 (PGB, about I/8) charge CT; the detector MD, an nfet_01v8_lvt
 * at a sixteenth of MN1's current density, trips about 0.1 V below VGS1, so the delay is about
 * CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time (1 us at tt). The low density cancels R1's
 * temperature coefficient: the trip falls further below VGS1 when hot.
-* Reset: SU or PDI pulls CA low and CB high (closes the window), which discharges CT and holds DET
-* high; BGOOD = NOR(SU, RST, DET) also takes SU directly, and the SU-gated PMOS sits at the top of
-* the pull-up stack, so BGOOD cannot follow VDD up on a ramp while SU rises with VDD (DR-8).
+* Reset: SU or PDI pulls CA low and CB, CH high (closes the window), which discharges CT and holds
+* DET high; BGOOD = NOR(SU, RST, DET) also takes SU directly, and the SU-gated PMOS sits at the top
+* of the pull-up stack, so BGOOD cannot follow VDD up on a ramp while SU rises with VDD (DR-8).
 * Power-down (PDI high, PDB low; PGB and PCB at VDD, NY at VSS, SU low from the other blocks): MR,
-* MC, MT1/MT2, MDL are off; RP is clamped to VDD, CG to VSS, CA to VSS, CB to VDD, CT to VSS, DET
-* to VDD, and BGOOD is driven low (DR-2). Logic is static CMOS.
+* the canaries, MT1/MT2, MDL are off; RP is clamped to VDD, C2G, HG, HD to VSS, CA to VSS, CB and CH
+* to VDD, CT to VSS, DET to VDD, and BGOOD is driven low (DR-2). Logic is static CMOS.
 *
 * Ports: VDD VSS PDI PDB SU NY PGB PCB BGOOD
 *   PDI, PDB  power-down, buffered, and its complement (trobi_pd)
 *   SU        start-up active (trobi_startup): high while the core is not running
 *   NY        core's VGS1 (MN1 gate);  PGB, PCB  bank's source-rail gate and cascode gate
 *   BGOOD     flag out, CMOS, drives a kit logic input
-* Currents at tt, running: MR 2.25 uA, canary 2.5 uA, CA and CB 0.45 uA each, detector load 0.25 uA;
-* 5.9 uA in all (simulated, stand-ins for the other blocks).
+* Currents at tt, running: MR 2.27 uA, C2 1.24, C1 and C3 0.65 each, CA and CB 0.45 each, detector
+* load 0.25; 5.98 uA in all (4.2 at ff_hot_rhigh to 8.0 at ss_cold_rlow), the timer's 1.25 uA
+* flowing only until CT is full (simulated, whole circuit).
+* Window margins from the branch currents, whole circuit, five corners and tt at -40/125 C and
+* 1.62/1.98 V (simulated): CA +8.2 to +11.8 %, CB +7.6 to +10.6 %, CH +13.7 % (ss_cold_rlow) to
+* +17.4 %. 20 fixed-seed mismatch samples each at ss_cold_rlow and ff_hot_rhigh: window open and
+* BGOOD high in all 40; 6 samples each of the 100 us ramp at ss_cold and ss_cold_rlow: flag 4.1 to
+* 5.8 us after the outputs are within 5 %.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
 
 .subckt trobi_bgood VDD VSS PDI PDB SU NY PGB PCB BGOOD
 
-* --- Replica and canary ---------------------------------------------------------------------------
+* --- Replica and canaries -------------------------------------------------------------------------
 * Replica: four MN1 devices (W=10 L=2) in series, about a quarter of MN1's current at its VGS. A
 * single W=2.5 L=2 sits in another W bin and gave 0.78 to 0.95 of a quarter over the corners
 * (simulated at the five corners, VDS = 1 V); the stack gives 0.89 to 0.92, steady enough for a
@@ -56,37 +73,54 @@ XMRD3 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 p
 XMRD4 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRD5 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Canary: the bank's PMOS unit (main W=30 L=12, cascode W=20 L=1, 5 uA) with both widths halved:
-* 2.5 uA, a quarter of one 10 uA source output.
-XMC   CM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMCC  CD  PCB CM  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Consumer copy plus about 150 mV: the 5-unit diode CG runs at the consumer's current density
-* (nfet_01v8 W=4 L=1 at 10 uA, 2.5 uA per unit W/L) but its long units sit about 40 mV lower, so RC
-* (two segments, about 76 kOhm, 190 mV at 2.5 uA) puts CD about 150 mV above the consumer. With
-* 50 mV (one 36 kOhm segment) the canary kept its current on a 10 us ramp at ff_hot until VDD was
-* 30 mV below the point where the sources entered their 5 % band, and the flag led them by 0.16 us:
-* an output 5 % short must close a window that opens at 10 %, so the canary needs the larger offset.
-XRC   CD  CG1 VSS sky130_fd_pr__res_high_po w=1 l=114
-XRC2  CG1 CG  VSS sky130_fd_pr__res_high_po w=1 l=114
-* Canary load: NMOS diode of 5 units, 0.5 uA each; W*L = 20 um^2 a unit, sigma(dI/I) about 0.6 %.
-XMCD1 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD2 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD3 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD4 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD5 CG  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C2, unstarved canary: the bank's PMOS unit at an eighth of both widths (main W=7.5 L=12, cascode
+* W=5 L=1), 1.25 uA. An eighth rather than a quarter keeps the block near 6 uA with C1 and C3 added;
+* the replica/C2 ratio held within 1.80 to 1.86 over the corners (simulated), as centred as the
+* quarter-scale canary's 0.89 to 0.93.
+XMC   CM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=12 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMCC  C2G PCB CM  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* C2's load: NMOS diode of 3 units, 0.41 uA each; W*L = 20 um^2 a unit, sigma(dI/I) about 0.6 %.
+* No offset: C2's drain sits one diode VGS up, about where the consumers hold the outputs.
+XMCD1 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD2 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD3 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- Window comparator ----------------------------------------------------------------------------
-* Low side (CA): one RP unit against 0.81 of a CG unit (W 1.62 against 2, same length and W bin).
+* C1, headroom canary: the PMOS unit at a sixteenth of both widths, 0.65 uA at tt, to stay within
+* the current budget. Over 20 fixed-seed mismatch samples at ss_cold_rlow, 1.62 V, I(C1)/I(C3) stood
+* 0.117 to 0.157 above CH's threshold (0.137 without mismatch).
+XMH   HM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=12 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMHC  HD  PCB HM  VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Offset: an lvt diode with its body on its source (own p-well, like the core's MN2), 0.43 V at
+* ff_hot_rhigh to 0.59 V at ss_cold_rlow, about VGS1: it follows the drop the bank's feed needs
+* (RNC's 0.62*VGS1 over an NMOS diode). Sized on the 100 us ramp at the five corners (probe copies):
+* W=2 L=8 with its body on VSS grew when cold and left C1 at 0.76 of C3 at ss_cold_rlow, 1.62 V; W=8
+* closed the window only 17 mV above the outputs' 5 % point at ss_cold; W=4 closes it 0.05 to 0.12 V
+* above that point (whole circuit) and leaves C1 at 0.967 of C3 at ss_cold_rlow, 1.62 V.
+XMHO  HD  HD  HG  HG  sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Consumer copy: W/L = 0.25 at 0.625 uA is the consumer's density (nfet_01v8 W=4 L=1 at 10 uA).
+XMHD  HG  HG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C3: C1's twin (same W, L, bins), unstarved: its drain is CH, near VSS whenever the test passes.
+XMU   UM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=12 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMUC  CH  PCB UM  VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* CH pull-down: 1.175 of MHD (W 2.35 against 2, same L and bin), so CH is low while I(C1) is above
+* 0.85 of I(C3). C1's current falls gradually as its cascode and then its main leave saturation,
+* about 0.07 of ratio per 50 mV of supply, so 0.85 rather than 0.9 keeps 0.12 V between the close
+* point and 1.62 V at ss_cold_rlow.
+XMNH  CH  HG  VSS VSS sky130_fd_pr__nfet_01v8 w=2.35 l=8 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+
+* --- Window comparator (rise complete) ------------------------------------------------------------
+* Low side (CA): one RP unit against one C2G unit: high while I(MR)/I(C2) > 5/3 = 1.67, 0.91 of the
+* running 1.83.
 XMPA  CA  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA  CA  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=10 nf=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
-* High side (CB): one RP unit against 0.985 of a CG unit (W 1.97).
+XMNA  CA  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* High side (CB): one RP unit against 1.21 C2G units (W 2.42): low while the ratio is below 2.02,
+* 1.10 of the running 1.83.
 XMPB  CB  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB  CB  CG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.97 l=10 nf=1 ad=0.5713 as=0.5713 pd=4.52 ps=4.52
+XMNB  CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=10 nf=1 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 
 * --- Reset logic (static CMOS, nfet_01v8 and pfet_01v8 at L=0.5) ---------------------------------
 * No lvt in logic or clamps: a pfet_01v8_lvt W=0.42 L=0.5 leaks 85 nA off at ff_hot (pfet_01v8: 11
-* pA),
-* which tipped CB's 50 nA balance and would take the whole power-down share (simulated).
+* pA), which tipped CB's 50 nA balance and would take the whole power-down share (simulated).
 * SUP = NOR(SU, PDI): low while the core is not running or in power-down.  CL = not SUP.
 XG1P1 G1M SU  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG1P2 SUP PDI G1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -94,26 +128,32 @@ XG1N1 SUP SU  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XG1N2 SUP PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2P  CL  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2N  CL  SUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Comparator reset and power-down clamps: CA to VSS, CB to VDD (window closed). Each overpowers a
-* 0.45 uA comparator device by two orders of magnitude.
+* Comparator reset and power-down clamps: CA to VSS, CB and CH to VDD (window closed). Each
+* overpowers a 0.45 or 0.65 uA comparator device by two orders of magnitude.
 XKA   CA  CL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKB   CB  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Power-down clamps of the two diode gates (they float once NY and PGB are off).
+XKH   CH  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Power-down clamps of the diode gates (they float once NY and PGB are off).
 XKRP  RP  PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKCG  CG  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NA = not CA.  WO = NOR(NA, CB): window open.  RST = not WO.
+XKCG  C2G PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKHG  HG  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKHD  HD  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NA = not CA.  WO = NOR(NA, CB, CH): window open.  RST = not WO.
 XG3P  NA  CA  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG3N  NA  CA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG4P1 G4M NA  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XG4P2 WO  CB  G4M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG4P2 G4N CB  G4M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG4N1 WO  NA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG4N2 WO  CB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG4P3 WO  CH  G4N VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG4N3 WO  CH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG5P  RST WO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG5N  RST WO  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- Timer ----------------------------------------------------------------------------------------
-* Charge current: two canary mains in series on PGB, about I/8 (1.25 uA at tt); same W and L bins as
-* the bank unit, so the ratio holds over corners. It flows into MTR while RST is high.
+* Charge current: two quarter-scale canary mains (W=15 L=12) in series on PGB, about I/8 (1.25 uA at
+* tt); same W and L bins as the bank unit, so the ratio holds over corners. It flows into MTR while
+* RST is high.
 XMT1  T1  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMT2  CT  PGB T1  VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * Ct: kit MIM, about 2.7 pF, sized for 1.0 us at tt (simulated). Drawn over the devices.
@@ -139,11 +179,38 @@ XON1  BGOOD SU  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0
 XON2  BGOOD RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XON3  BGOOD DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* Supply-loss discharge of BGOOD. In a supply collapse BGOOD keeps its charge: the output PMOS drains
+* clamp it one junction above the dead VDD (0.52 V after 20 us at ss_cold), and on the return it
+* counts as high until SU passes an NMOS threshold, at VDD near 1.1 V. F is charged to VDD - VT by the
+* lvt diode MFD and held on CF; no p+ diffusion sits on F outside MFP's own n-well, so F keeps its
+* charge when VDD is gone (1.05 V at ss_cold, 1.25 V at ff_hot after 20 us; simulated). MFP/MFN are an
+* inverter of VDD powered from F: with the supply up, G is at VSS (MFP sees VSG = F - VDD < 0); once
+* VDD falls below F - VT(MFP), G goes to F and MDIS empties BGOOD during the 100 ns fall and holds it
+* low until MFN pulls G down again at VDD near 0.8 V on the return, by which time nothing drives BGOOD
+* up (BGOOD stayed below 0.04 V through the return at ss_cold, tt and ff_hot; simulated).
+* MFD: lvt for a high F; L=2 to keep its off leakage (VGS = 0 in a collapse) from draining CF when hot.
+XMFD  VDD   VDD  F    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CF: kit MIM, 0.21 pF (simulated), some 20 times G's load, so that G reaches nearly F.
+XCF   F     VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MFP: lvt so that it turns on hard from F near 1 V at ss_cold (at VSG = 1.05 V, ss, -40 C: 2.4 uA;
+* a pfet_01v8 of the same size gives 55 nA; simulated). Body on F, its own n-well, so F has no
+* junction to VDD. Off by F - VDD = -VT(MFD) while running and in power-down.
+XMFP  G     VDD  F    F   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MFN: holds G at VSS whenever VDD is above an NMOS threshold, also in a dip to 1.0 V where MFP may
+* conduct from F at ff_hot (G stayed below 20 mV; simulated).
+XMFN  G     VDD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MDIS: empties BGOOD's load (kit inverter, 20 fF, the output drains) in a few ns with G near 1 V.
+XMDIS BGOOD G    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * Estimated wire loads (schematic only; removed once the block is drawn and extracted).
 CW_NY    NY    VSS 10f
 CW_PGB   PGB   VSS 15f
 CW_PCB   PCB   VSS 5f
+CW_C2G   C2G   VSS 5f
+CW_CH    CH    VSS 5f
 CW_SU    SU    VSS 10f
 CW_CT    CT    VSS 5f
 CW_BGOOD BGOOD VSS 10f
+CW_F     F     VSS 5f
+CW_G     G     VSS 5f
 .ends trobi_bgood
