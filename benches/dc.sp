@@ -1,7 +1,7 @@
 * Trobi dc bench: the whole circuit (trobi_nets, start-up on its own supply) after a 100 ns supply
 * ramp, read at the end of 5 us with no step limit. Prints each output (iout_ua, six values), the
 * quiescent current less the two delivered sources (iq_ua), the start-up branch's current
-* (istart_na), each output's compliance margin, and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold),
+* (istart_na), each output's compliance margin, the flag comparator's margins, and the headroom margins of the core's two stacks (in V, 0.1 V wanted at ss_cold),
 * and the saturation margins of the core's mirror and cascode devices.
 
 * --- include
@@ -43,6 +43,10 @@ save @m.xdut.xbank.xsrc2_u1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xbank.xsrc2_u1.xc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xbank.xnf_u1.xm.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbank.xnf_u1.xc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbgood.xmrd1.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbgood.xmcd1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbgood.xmh.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbgood.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n $&tstop
 meas tran a_snk1 avg i(vm_snk1) from=$&t1 to=$&tstop
 meas tran a_snk2 avg i(vm_snk2) from=$&t1 to=$&tstop
@@ -132,5 +136,18 @@ meas tran sm_nf avg @m.xdut.xbank.xnf_u1.xm.msky130_fd_pr__nfet_01v8[vdsat] from
 meas tran sc_nf avg @m.xdut.xbank.xnf_u1.xc.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&tstop
 let m_pgb = v_pgb - abs(sm_nf) - abs(sc_nf)
 echo "margin_pgb_side_v = $&m_pgb"
+* flag comparator margins, % of current, estimated from the branch currents (positive: open):
+* low side CA, one replica-diode unit against one C2-diode unit; high side CB, against 1.21 units;
+* headroom CH, 1.175 times the starved canary C1 against its twin C3, which carries half of C2
+meas tran b_rp avg @m.xdut.xbgood.xmrd1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&t1 to=$&tstop
+meas tran b_c2g avg @m.xdut.xbgood.xmcd1.msky130_fd_pr__nfet_01v8[id] from=$&t1 to=$&tstop
+meas tran b_c1 avg @m.xdut.xbgood.xmh.msky130_fd_pr__pfet_01v8_lvt[id] from=$&t1 to=$&tstop
+meas tran b_c2 avg @m.xdut.xbgood.xmc.msky130_fd_pr__pfet_01v8_lvt[id] from=$&t1 to=$&tstop
+let w_lo = 100*(abs(b_rp)/abs(b_c2g) - 1)
+let w_hi = 100*(1 - abs(b_rp)/(1.21*abs(b_c2g)))
+let w_hd = 100*(1.175*abs(b_c1)/(0.5*abs(b_c2)) - 1)
+echo "margin_window_low_pct = $&w_lo"
+echo "margin_window_high_pct = $&w_hi"
+echo "margin_window_headroom_pct = $&w_hd"
 .endc
 .end
