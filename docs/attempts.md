@@ -16,7 +16,11 @@ outputs are then 28 % short because the bank's feed and the sources lack headroo
    startup bench: the 10 us ramp met at every corner (ff_hot +0.72 us); the 100 us ramp still fails:
    tt -2.61 us, ff_hot -11.82 us, ff_hot_rhigh -9.36 us (ss_cold +2.68, ss_cold_rlow +2.08). The steep
    replica (core not yet final) and the starved canary (headroom) fall together and cancel in one ratio.
-ATTEMPT3_WINDOW
+3. Two comparisons in the window: the replica against an unstarved canary C2 (rise complete), and a
+   headroom canary C1, whose drain sits one lvt VGS above a consumer copy so that it needs more
+   supply than the bank's feed, against its twin C3. startup bench, all five corners: every row met;
+   startup_lead_100u tt +8.16, ss_cold +5.13, ff_hot +6.00, ss_cold_rlow +5.14, ff_hot_rhigh +6.46 us.
+   Met.
 
 ## brownout_settle_collapse and brownout_lead_collapse (project rows, DR-8)
 
@@ -25,4 +29,11 @@ Failing case: after a collapse of the supply to 0 V (2 or 20 us, 100 ns edges) B
 by its capacitors during the collapse, returns to only 0.92 V at ss_cold, so the core restarts slowly.
 
 0. As first built (brownout bench): lead -1.2 us (tt) to -2.5 us (ss_cold), settle 2.7 us at ss_cold.
-ATTEMPT1_BROWNOUT
+1. A latch on SU in trobi_startup (inverter MLN/MLP on SU, current-limited pull-up MLU of 0.8 to 2.4
+   uA, which MS3's 8 to 12 uA overpowers once the core runs). brownout bench: settle met at every
+   corner (ss_cold 1.28 / 1.34 us); lead still -1.0 to -1.2 us at tt, ss_cold, ss_cold_rlow, because
+   BGOOD keeps its charge through the collapse.
+2. A supply-loss discharge of BGOOD in trobi_bgood (node F, held at VDD - VT on a 0.21 pF capacitor,
+   powers an inverter of VDD whose output empties BGOOD while VDD is gone). brownout bench, all five
+   corners: every row met (lead tt +0.72, ss_cold +1.08, ss_cold_rlow +0.80 us at the worst event).
+   Met.
