@@ -2,7 +2,7 @@
 * in 100 ns to vlow, stays there for tdown and returns to vdd in 100 ns; the run ends 4 us after the
 * supply is final again. A collapse is vlow = 0, a dip vlow = 1.0 V (DR-8). Writes tran.raw, final.raw
 * and meta.txt (t_begin: the fall begins; t_final: the supply is final again); measure/post.py prints
-* settle_us, flag_us and flag_lead_us, the lead from the first rise of the flag after the fall began.
+* settle_us, flag_us and flag_lead_us, this one from the first rise of the flag after the fall began.
 
 * --- include
 .include ip/trobi_nets.spice

@@ -1,13 +1,16 @@
 """Tests of the measurement code: measure/trobi_measure.py on arrays, and measure/post.py on
-the run folders in tests/cases (made by tests/cases/make_cases.py). Every expected figure is
-worked out by hand from the waveforms that make_cases.py gives each case."""
+run folders that tests/cases/make_cases.py writes into a temporary folder when the tests start
+(it runs ngspice; if it cannot, every test of post.py fails). Every expected figure is worked
+out by hand from the waveforms that make_cases.py gives each case."""
 
+import atexit
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -15,7 +18,18 @@ import pytest
 from measure import trobi_measure as tm
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+MAKE_CASES = os.path.join(ROOT, "tests", "cases", "make_cases.py")
+
+
+def _make_cases():
+    """Run the generator once into a fresh temporary folder; return that folder."""
+    out = tempfile.mkdtemp(prefix="trobi_cases_")
+    atexit.register(shutil.rmtree, out, True)
+    subprocess.run([sys.executable, MAKE_CASES, "--out", out], cwd=ROOT, check=True)
+    return out
+
+
+CASES = _make_cases()
 POST = os.path.join(ROOT, "measure", "post.py")
 LN100, LN20 = math.log(100), math.log(20)
 TOL_US = 0.01  # 10 ns: far below a factor of 2, a swapped edge or a sign in every case

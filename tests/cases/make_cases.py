@@ -1,4 +1,5 @@
-# This script generated every tran.raw, final.raw and meta.txt under tests/cases (python3 tests/cases/make_cases.py).
+# Generator of the measurement tests' inputs: tests/test_measure.py runs it into a temporary folder
+# (python3 tests/cases/make_cases.py --out DIR), so no rawfile is committed.
 """Inputs of tests/test_measure.py: one folder a case, laid out as a bench's run folder.
 
 Each case is a small ngspice deck of PWL and EXP sources standing for the IP's waveforms
@@ -9,8 +10,8 @@ point of the same deck writes final.raw, where each current source gives its DC 
 garbled cases are copies of exp_rise/tran.raw, damaged in a fixed way.
 
 Needs ngspice on the PATH; runs one deck at a time, one thread each, in a scratch folder
-(--work, default a temporary one). The expected figures are in the tests, worked out by
-hand from the waveforms below.
+(--work, default a temporary one), and writes one run folder a case under --out (default: beside
+this script). The expected figures are in the tests, worked out by hand from the waveforms below.
 """
 
 import argparse
@@ -20,6 +21,7 @@ import subprocess
 import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+OUT = HERE  # where the run folders go; --out sets it
 OUTPUTS = ("snk1", "snk2", "snk3", "snk4", "src1", "src2")
 VDD = 1.8
 
@@ -155,7 +157,7 @@ def write_meta(folder, t_begin, t_final):
 
 
 def fresh(name):
-    folder = os.path.join(HERE, name)
+    folder = os.path.join(OUT, name)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     return folder
@@ -175,7 +177,10 @@ def garble(source, name, damage):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--work", help="scratch folder for the decks (default: temporary)")
+    parser.add_argument("--out", help="folder for the cases' run folders (default: beside this script)")
     args = parser.parse_args()
+    global OUT
+    OUT = os.path.abspath(args.out or HERE)
     with tempfile.TemporaryDirectory() as tmp:
         work = args.work or tmp
         all_currents = " ".join(f"i(vm_{o})" for o in OUTPUTS)
@@ -197,7 +202,7 @@ def main():
             folder = fresh(name)
             shutil.copy(os.path.join(ran, "tran.raw"), folder)  # the mismatch bench needs no more
 
-        exp = os.path.join(HERE, "exp_rise")
+        exp = os.path.join(OUT, "exp_rise")
 
         def truncated(data):  # cut in the middle of the binary section
             return data[:len(data) * 2 // 3]
