@@ -2,8 +2,7 @@
 *
 * SU is high whenever the core is not running. While SU is high, MS1 lifts the core's node NX (the
 * follower's gate) and MS2 pulls the cascode gate PC down (a dead cascode gate would deadlock the
-* start), and two kick
-* devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 and MK3 pull
+* start), and three kick devices pull the bank's rails out of their off state: MK1 pulls the sink rail NG up, MK2 and MK3 pull
 * the source rail PGB and its cascode gate PCB down. MS3, a replica of the core's reference device on
 * NY, sinks microamps once the core runs and holds SU low against the pull-ups; the stack's running
 * current is all this block draws.
@@ -12,7 +11,7 @@
 * Two capacitors from VDD keep SU with the supply: CSU on SU, so SU follows any supply ramp, and CSB
 * on SB, so SU jumps high when power-down is released. In power-down MPRE charges SB to VDD at once
 * (the stack alone, at tens of nA, would need microseconds), MSW isolates SB, and MSPD holds SU low.
-* On release SB's charge shares onto SU: V(SU) = VDD*CSB/(CSB + CSU-side ground load) is about 0.7 VDD
+* On release SB's charge shares onto SU: V(SU) = VDD*CSB/(CSB + SU's other load) is about 0.75 VDD
 * whatever the length of the power-down.
 *
 * SU latch: the inverter MLN/MLP on SU drives SUN, the gate of a current-limited pull-up MLU into SU.
@@ -35,8 +34,9 @@
 
 .subckt trobi_startup VDD VSS PDI PDB PC NX NY SU NG PGB PCB
 
-* Pull-up stack: 12 grounded-gate pfet_01v8_lvt, W=0.42 L=20 each (240 um in all), so the running
-* current stays near 60 nA at its worst point, ff, -40 C, 1.98 V (a grounded-gate PMOS peaks cold).
+* Pull-up stack: 12 grounded-gate pfet_01v8_lvt, W=0.42 L=20 each (240 um in all), sized for at most
+* 60 nA at ff, -40 C, 1.98 V (a grounded-gate PMOS peaks cold); the dc bench's startup_branch grid
+* gave 7.6 to 16.3 nA for the whole block over all corners, supplies and temperatures.
 XST1  VDD  ST1  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST2  ST1  ST2  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XST3  ST2  ST3  VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

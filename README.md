@@ -43,7 +43,9 @@ specification's and stay open for the layout in signoff/pending), untrimmed, and
 `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 9820a79 with ../shared beside it, on
 2026-12-25, 8 cores. The table is copied from that run's build/signoff/trobi/spec/table.md; the
 verdict was SIGNOFF OPEN, with the model's row the one item open (not built yet). The last seven
-rows are the project's own (power-down pulses and supply brownouts).
+rows are the project's own (power-down pulses and supply brownouts). The commits after 9820a79
+changed documents, comments and how the measurement tests make their inputs, no circuit and no
+bench's behaviour.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

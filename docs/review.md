@@ -47,6 +47,20 @@ The mirror devices MP1 and MP1C of the low-voltage cascode sit 0.085 to 0.097 V 
 the hot corners of those grids; a low-voltage cascode splits VSG(MP1) between them, so their margins
 are thinnest at ff_hot (dc bench, ff_hot: 0.02 and 0.03 V), where the rows still hold.
 
+## Changes from the plan (architecture.md), each for a reason found in simulation
+
+- trobi_core has a seventh port, NXG (MN2's gate), which trobi_nets joins to NX, so that the loop bench
+  can break the loop at its high-impedance node. PC follows PG through an NMOS follower (MNF) loaded by
+  MN3, instead of a PMOS diode on MN3 alone, which let the core stick at 2 uA after a 100 us ramp at
+  ff_hot. MP1/MP2 at W/L 20, cascodes of standard VT (power-down leakage).
+- trobi_startup lifts NX through a follower (MS1) instead of pulling PG down (a strong pull-down on PG
+  clamped NY low), kicks PCB as well as NG and PGB, and holds SU with a latch; its ports are
+  VDD VSS PDI PDB PC NX NY SU NG PGB PCB.
+- trobi_pd clamps PC and PCB to VDD, not VSS (their generators are a follower and a PMOS diode).
+- trobi_bank takes PDI (port after VSS) for power-down pull-downs inside its source units.
+- trobi_bgood compares the replica with an unstarved canary and adds a headroom comparison between a
+  canary offset by one lvt VGS and its twin; it discharges BGOOD when the supply is lost.
+
 ## Open points noticed
 
 - The flag comparator's margins in the 40 fixed-seed mismatch samples at tt (`signoff sim
