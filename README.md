@@ -40,12 +40,11 @@ once every output is within 5 % of its final value. Supply 1.62 to 1.98 V, junct
 
 Every figure below is from the schematic (no block is drawn yet; rows marked "(extracted)" are the
 specification's and stay open for the layout in signoff/pending), untrimmed, and from one run:
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 9820a79 with ../shared beside it, on
-2026-12-25, 8 cores. The table is copied from that run's build/signoff/trobi/spec/table.md; the
-verdict was SIGNOFF OPEN, with the model's row the one item open (not built yet). The last seven
-rows are the project's own (power-down pulses and supply brownouts). The commits after 9820a79
-changed documents, comments and how the measurement tests make their inputs, no circuit and no
-bench's behaviour.
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit e288fbf with ../shared beside it, on
+2026-12-25, 8 cores (an earlier run on commit 9820a79 gave the same table). The table is copied from
+that run's build/signoff/trobi/spec/table.md; the verdict was SIGNOFF OPEN, with the model's row the
+one item open (not built yet). The last seven rows are the project's own (power-down pulses and
+supply brownouts).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -172,4 +171,5 @@ From a fresh clone, two commands do all the set-up and the work:
                  # then signoff/pending; fails on SIGNOFF FAIL or ERROR
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On this machine (8 cores) the
-whole of `make test` took 248 s (pytest 6 s, `signoff run` about 240 s); CI aims at 30 minutes.
+whole of `make test` took 171 s in the run above (248 s in the earlier one; pytest about 5 s, the
+rest `signoff run`); CI aims at 30 minutes.
