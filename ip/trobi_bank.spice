@@ -3,7 +3,7 @@
 * One PMOS feed (MPF/MPFC, copies of the core's MP1/MP1C on PG/PC) pushes the core current into
 * the NMOS low-voltage cascode diode NG/NC. NG/NC drive the four sinks SNK1..4 and four NMOS feed
 * units that pull 20 uA out of the PMOS low-voltage cascode diode PGB/PCB, which drives the two
-* sources SRC1..2 (and, outside this block, the flag's canary).
+* sources SRC1..2 (and, outside this block, the flag's canaries).
 *
 * Cascode gates come from currents the bank already has, with no extra device on PG:
 *   NC  = NG + I(feed)*RNC: the feed current passes through RNC (res_high_po, 0.62 of R1) between
@@ -11,11 +11,12 @@
 *   PCB = a pfet_01v8_lvt diode MPB, fed 1.25 uA by a quarter-width NMOS main on NG (MNB).
 * Neither has a zero-current state of its own: RNC carries whatever the feed pushes, and MPB
 * conducts whatever MNB pulls, so the bank comes up from NG = NC = 0, PGB = PCB = VDD once PG/PC
-* are live (the start-up's kicks on NG and PGB only speed it up).
+* are live (the start-up's kicks on NG, PGB and PCB only speed it up).
 * Power-down clamps (trobi_pd): NG, NC to VSS; PG, PC, PGB, PCB to VDD. Then MPF and MPFC are
 * off, every NMOS main is off (NG at VSS), every PMOS main and MPB are off (PGB, PCB at VDD): no conducting
-* path from VDD to VSS (only the off devices' subthreshold leakage, figures below), and each
-* output is an off main device under its cascode.
+* path from VDD to VSS (only the off devices' subthreshold leakage, figures below); each sink is an
+* off main device under its cascode, and each source unit's inner node PX is pulled to VSS (PDI),
+* so that its main's leakage goes to VSS and not to the output.
 *
 * Ports: VDD VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 (PDI: buffered power-down)
 *
@@ -24,8 +25,8 @@
 *     at tt, gm/I about 9.6/V, sigma(dI/I) about 0.24 %); cascode nfet_01v8 W=8 L=2.
 *   PMOS unit trobi_bank_pu, 5 uA: main pfet_01v8_lvt W=30 L=12 (360 um^2, overdrive about
 *     0.3 V at tt, sigma(dI/I) about 0.37 %); cascode pfet_01v8_lvt W=20 L=1.
-*   A 10 uA output is two units. A quarter-scale canary (2.5 uA, a quarter of one output) is the
-*   PMOS unit with both widths halved at the same lengths: main W=15 L=12, cascode W=10 L=1.
+*   A 10 uA output is two units. The flag's canaries (trobi_bgood) are this PMOS unit with both
+*   widths scaled down at the same lengths.
 * Unit count: NG diode 2, each sink 2, NMOS feed into PGB 4 (20 uA), PGB diode 4 (20 uA),
 * each source 2. Layout: each array is common-centroid with a dummy unit at each end; the dummies
 * are drawn in layout only (gates tied off) and do not appear here.
@@ -35,10 +36,11 @@
 * within 0.1 % of MN1/MP2's current and within 2 % of MP1's at every corner; bank current 31.1 uA
 * at tt besides the outputs; worst ratio sigma 0.40 % (40 fixed-seed samples, tt); NMOS and PMOS
 * mains 0.10 V or more above VDS,sat at every corner; power-down at ff_hot (PG, PC, PGB, PCB at
-* VDD; NG, NC at VSS): 24 nA from VDD, sinks 0.4 nA each. Open: each source leaks 11.7 nA at
-* ff_hot (lvt units at VSG = 0); after an ideal PG step the sources settle to 1 % in 0.62 us at
-* ff_hot and 0.76 us at ff_hot_rhigh. Not run yet: the whole IP (start-up kicks, trobi_pd),
-* extracted layout.
+* VDD; NG, NC at VSS): 24 nA from VDD, sinks 0.4 nA each; each source leaked 11.7 nA at ff_hot
+* (lvt units at VSG = 0) until the PX pull-downs were added (0.07 nA each in the whole IP's pd bench,
+* ff_hot). After an ideal PG step the sources settle to 1 % in 0.62 us at ff_hot and 0.76 us at
+* ff_hot_rhigh. The whole IP's figures are in the sign-off run (README). Not run yet: extracted
+* layout.
 
 * NMOS unit: main on NG under its cascode on NC. Ports: drain, cascode gate, gate, source.
 .subckt trobi_bank_nu D NC NG VSS

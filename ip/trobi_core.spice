@@ -9,7 +9,7 @@
 *
 * Ports: VDD VSS PG PC NX NXG NY
 *   PG  PMOS mirror gate (diode MP1), also drives the bank's feed device
-*   PC  cascode gate of the core and of the bank's feed, from the MN3/MPB branch
+*   PC  cascode gate of the core and of the bank's feed, PG less one VGS (follower MNF, load MN3)
 *   NX  MN1 drain, compensated node; NY  MN1 gate = VGS1 = I*R1
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
 

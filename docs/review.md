@@ -72,4 +72,10 @@ are thinnest at ff_hot (dc bench, ff_hot: 0.02 and 0.03 V), where the rows still
   about 0.3 us (function bench, tt) before settling; the sinks do not. Not a row of the specification;
   a consumer that cannot take it needs a softer kick.
 - No row is judged on an extracted netlist yet (signoff/pending).
+- The specification's planted fault in logic has nothing to plant in: the IP has no synthesised logic
+  (its power-down buffer and flag gates are transistor circuits inside the analog blocks). The two
+  other faults still to plant, in the model and in the layout, are in signoff/pending.
+- benches/dc.sp and benches/mismatch.sp carry the same few lines that estimate the flag
+  comparator's margins; ngspice decks cannot include control-language lines, so each deck keeps its
+  own copy.
 
