@@ -40,8 +40,8 @@ XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 p
 * Cascodes of standard VT: in power-down an lvt pair leaked 115 nA from VDD into NX's clamp at
 * ff_hot (2 nA/um); pfet_01v8 leaks 11 pA for the same W. Their higher VSG (1.0 V at tt) only
 * lowers PC, which costs no headroom.
-XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * Cascode bias: PC follows PG one NMOS VGS down. MNF is a follower from PG, loaded by MN3 (a
 * quarter of MN1 on NY, about 2.5 uA). VSD(MP1) = VSG(MP1) + VGS(MNF) - VSG(MP1C) then stays
@@ -49,7 +49,7 @@ XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40
 * never starve the mirror: a PC made by a PMOS diode on MN3 alone floated up with VDD while NY
 * was low, and the core stuck at 2 uA with NX at the rail after a 100 us ramp at ff_hot.
 XMNF VDD PG PC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Compensation: kit MIM capacitor from NX to VSS makes NX the dominant pole (about 2 pF).
 XCX NX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -5,7 +5,8 @@
 
 The run folder is DIR, else $SIGNOFF_DIR. It holds what the deck wrote:
   tran.raw   time, v(vddi), v(bgood), i(vm_snk1..4), i(vm_src1..2) (A, positive delivered)
-  final.raw  operating point at the final supply with PD low: the six currents, one value each
+  final.raw  operating point at the final supply with PD low: the six currents, one value each;
+             an output below 5 uA there is an unconfirmed reference, an error
   meta.txt   `t_begin = <s>` and `t_final = <s>`
 KIND ratio reads tran.raw only. The definitions are in trobi_measure.py.
 
@@ -91,7 +92,12 @@ def read_final(folder):
     if npoints != 1:
         raise MeasureError(f"{path}: expected an operating point (one value a vector), "
                            f"found {npoints} points")
-    return {o: float(v[CURRENTS[o]][0]) for o in tm.OUTPUTS}
+    finals = {o: float(v[CURRENTS[o]][0]) for o in tm.OUTPUTS}
+    low = [f"{o} {finals[o] * 1e6:.3g} uA" for o in tm.OUTPUTS if finals[o] < tm.MIN_END_A]
+    if low:
+        raise MeasureError(f"{path}: unconfirmed operating point, not the running state "
+                           f"({', '.join(low)}; below {tm.MIN_END_A * 1e6:g} uA)")
+    return finals
 
 
 def read_meta(folder):

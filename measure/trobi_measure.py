@@ -12,6 +12,7 @@ reads like the definition it implements; post.py reads the rawfiles and calls th
              (or never rose)
   flag_lead  first rise of BGOOD at or after t_begin minus the time from which every output
              stays within +/-5 % of its final; unclipped; -run if BGOOD never rises after t_begin
+  overshoot  max(0, highest value of any output at or after t_begin / its final - 1), in %
   d_A_B_pct  100 * (I_A / I_B - 1), each I the time mean over the last 0.5 us
 """
 
@@ -98,15 +99,24 @@ def flag_lead_us(t, outputs, finals, vbgood, vdd, t_begin, t_final):
     return (rises[0] - latest_entry(t, outputs, finals, LEAD_TOL)) * US
 
 
+def overshoot_pct(t, outputs, finals, t_begin):
+    """max(0, highest value of any output at or after t_begin over its final - 1), in %."""
+    after = t >= t_begin
+    return max(0.0, max(100.0 * (outputs[o][after].max() / finals[o] - 1) for o in outputs))
+
+
 def settle_figures(t, outputs, finals, vbgood, vdd, t_begin, t_final):
-    """settle_us, flag_us, flag_lead_us of one run; a wrong end state gives the run's length."""
+    """settle_us, flag_us, flag_lead_us, overshoot_pct of one run; a wrong end state gives the
+    run's length for the first three."""
+    peak = overshoot_pct(t, outputs, finals, t_begin)
     if not end_state_ok(outputs, finals):
         run = (t[-1] - t_final) * US
-        return {"settle_us": run, "flag_us": run, "flag_lead_us": -run}
+        return {"settle_us": run, "flag_us": run, "flag_lead_us": -run, "overshoot_pct": peak}
     return {
         "settle_us": settle_us(t, outputs, finals, t_final),
         "flag_us": flag_us(t, vbgood, vdd, t_final),
         "flag_lead_us": flag_lead_us(t, outputs, finals, vbgood, vdd, t_begin, t_final),
+        "overshoot_pct": peak,
     }
 
 

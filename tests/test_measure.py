@@ -105,15 +105,18 @@ def test_window_mean_is_a_time_mean_of_the_last_half_microsecond():
 # ---- post.py on the cases ------------------------------------------------------------------
 
 EXP_5PCT = 1.0 + 0.5 * LN20  # snk1 tau 0.5 us from t_final = 1 us: into 5 % at 2.4979 us
-SETTLE_CASES = {  # settle_us, flag_us, flag_lead_us
-    "exp_rise": (0.5 * LN100, 2.0, 3.0 - EXP_5PCT),
-    "exp_fall": (4.0, 4.0, -4.0),  # falls away from its final: the run's length, lead negative
-    "order_first": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20)),  # 1 %: snk1, 5 %: src2
-    "order_last": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20)),  # 1 %: src2, 5 %: snk1
-    "slow_ramp": (0.0, 0.0, 3.0 - (1.0 + 0.2 * LN20)),  # done before the ramp ends at 6 us
-    "flag_bounce": (0.1 * LN100, 2.0, 2.0 - (1.0 + 0.1 * LN20)),  # last rise 3 us, first 2 us
-    "early_flag": (0.5 * LN100, 2.0, 1.5 - EXP_5PCT),  # pulse at 1.5 us: negative lead
-    "wrong_end": (4.0, 4.0, -4.0),  # snk3 ends at 6 uA against 10 uA
+KICK = (0.2 * math.log(60), 2.0, 3.0 - (1.0 + 0.2 * math.log(12)), 60.0)  # 16 -> 10 uA, tau 0.2 us
+SETTLE_CASES = {  # settle_us, flag_us, flag_lead_us, overshoot_pct
+    "exp_rise": (0.5 * LN100, 2.0, 3.0 - EXP_5PCT, 0.0),
+    "exp_fall": (4.0, 4.0, -4.0, 0.0),  # falls away from its final: the run's length, lead negative
+    "order_first": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20), 0.0),  # 1 %: snk1, 5 %: src2
+    "order_last": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20), 0.0),  # 1 %: src2, 5 %: snk1
+    "slow_ramp": (0.0, 0.0, 3.0 - (1.0 + 0.2 * LN20), 0.0),  # done before the ramp ends at 6 us
+    "flag_bounce": (0.1 * LN100, 2.0, 2.0 - (1.0 + 0.1 * LN20), 0.0),  # last rise 3 us, first 2 us
+    "early_flag": (0.5 * LN100, 2.0, 1.5 - EXP_5PCT, 0.0),  # pulse at 1.5 us: negative lead
+    "wrong_end": (4.0, 4.0, -4.0, 0.0),  # snk3 ends at 6 uA against 10 uA
+    "kick_a": KICK,  # snk1 peaks at 16 uA, src2 at 13 uA
+    "kick_b": KICK,  # the same peaks on the other outputs
 }
 
 
@@ -121,7 +124,7 @@ SETTLE_CASES = {  # settle_us, flag_us, flag_lead_us
 def test_settle_figures(name):
     rc, fig, err = post("settle", case(name))
     assert rc == 0, err
-    assert list(fig) == ["settle_us", "flag_us", "flag_lead_us"]
+    assert list(fig) == ["settle_us", "flag_us", "flag_lead_us", "overshoot_pct"]
     assert list(fig.values()) == pytest.approx(SETTLE_CASES[name], abs=TOL_US)
 
 
@@ -130,6 +133,8 @@ def test_known_exponential_within_2_percent_and_swapped_edge():
     _, rise, _ = post("settle", case("exp_rise"))
     _, fall, _ = post("settle", case("exp_fall"))
     assert abs(rise["settle_us"] / tau_ln100 - 1) < 0.02
+    _, kick, _ = post("settle", case("kick_a"))
+    assert kick["overshoot_pct"] == pytest.approx(60.0, abs=0.5)  # not 30 or 160
     assert fall["settle_us"] > rise["settle_us"] + 1  # the run's length, a failing value
     assert rise["flag_lead_us"] > 0 > fall["flag_lead_us"]
 
@@ -190,6 +195,10 @@ def test_bad_content_gives_no_figure(tmp_path, bad):
     shutil.copytree(case("exp_rise"), tmp_path / "run")
     (tmp_path / "run" / bad[0]).write_bytes(bad[1])
     assert_refused(*post("settle", str(tmp_path / "run")), bad[2])
+
+
+def test_final_below_5_ua_is_an_unconfirmed_reference():
+    assert_refused(*post("settle", case("low_final")), "unconfirmed operating point")
 
 
 def test_no_run_folder_gives_no_figure(tmp_path):

@@ -98,6 +98,17 @@ SETTLE = {
     # snk3 ends at 6 uA against a final of 10 uA
     "wrong_end": (0.5 * u, 1 * u, 5 * u, 0.05 * u, None, (2 * u,),
                   fast_outputs(1 * u, snk3=(exp_rise(6 * u, 1 * u, 0.1 * u), 10 * u))),
+    # kicks: snk1 from 16 uA and src2 from 13 uA down to 10 uA (tau 0.2 us from 1 us);
+    # kick_b the other way round
+    "kick_a": (0.5 * u, 1 * u, 5 * u, 0.05 * u, None, (3 * u,),
+               fast_outputs(1 * u, snk1=(exp_from(16 * u, 10 * u, 1 * u, 0.2 * u), 10 * u),
+                            src2=(exp_from(13 * u, 10 * u, 1 * u, 0.2 * u), 10 * u))),
+    "kick_b": (0.5 * u, 1 * u, 5 * u, 0.05 * u, None, (3 * u,),
+               fast_outputs(1 * u, src2=(exp_from(16 * u, 10 * u, 1 * u, 0.2 * u), 10 * u),
+                            snk1=(exp_from(13 * u, 10 * u, 1 * u, 0.2 * u), 10 * u))),
+    # the operating point of final.raw holds snk2 at 0.5 uA: not the running state
+    "low_final": (0.5 * u, 1 * u, 5 * u, 0.05 * u, None, (3 * u,),
+                  fast_outputs(1 * u, snk2=(exp_rise(10 * u, 1 * u, FAST), 0.5 * u))),
     # exp_rise's waveforms with i(vm_src2) left out of tran.raw
     "missing_vector": (0.5 * u, 1 * u, 5 * u, 0.05 * u, None, (3 * u,),
                        fast_outputs(1 * u, snk1=(exp_rise(10 * u, 1 * u, 0.5 * u), 10 * u))),
