@@ -1,13 +1,16 @@
-# Trobi: the two jobs of a fresh clone, and the sign-off.
+# Trobi: the jobs of a fresh clone, and the sign-off.
 #   make run    the whole circuit at typical through power-up, power-down and release: prints its
 #               figures and writes build/function_tt.png
+#   make layout the drawn blocks into build/layout (Magic, layout/trobi.tcl) and their PNGs in doc/
 #   make test   the measurement tests, then `signoff run` on each configuration in signoff/, then the
 #               pending list; fails on SIGNOFF FAIL or ERROR
-# Both install the pinned Python packages first (requirements.txt).
+# run and test install the pinned Python packages first (requirements.txt).
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test pytest signoff
+.PHONY: run test pytest signoff layout
 
 build/.deps: requirements.txt
 	@mkdir -p build
@@ -18,10 +21,17 @@ run: build/.deps
 	signoff sim signoff/trobi.toml function --corner tt
 	$(PYTHON) measure/plot_function.py build/function_tt.png
 
+# Magic carries on past a Tcl error, so the GDS is removed first and a missing one fails the plot.
+layout:
+	@mkdir -p build/layout doc
+	rm -f build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trobi.tcl </dev/null >magic.log 2>&1
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_bank.gds doc/layout_trobi_bank.png
+
 pytest: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/.deps
+signoff: build/.deps layout
 	@status=0; for c in $(CONFIGS); do \
 	  log=build/signoff_$$(basename $$c .toml).log; \
 	  signoff run $$c > $$log 2>&1; \

@@ -1,0 +1,403 @@
+# ----------------------------------------------------------------------------------------------
+# trobi.tcl: Trobi's blocks drawn from the kit's device generators
+# ----------------------------------------------------------------------------------------------
+# Run by `make layout` in build/layout (magic -dnull -noconsole with the kit's magicrc). Every
+# length is in um. Devices are drawn once per size as cells of their own, centred on their origin,
+# with gate contacts top and bottom on li only, so that source and drain columns can leave on met1
+# through either side. Nets run as horizontal met2 tracks, joined by met1 verticals.
+
+# ==============================================================================================
+# Helpers
+# ==============================================================================================
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Device cells: one per type and size, drawn at the origin by the kit's generator. The device cell
+# is left as the edit cell, so a block creates its devices first and then loads its own cell.
+# select bbox answers in internal units, 5 nm with the kit's magicrc.
+array set devices {}
+
+proc device {type w l {nf 1}} {
+    global devices
+    set name [string map {. p} "[string range $type 14 end]_w${w}_l${l}_nf${nf}"]
+    if {[info exists devices($name)]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    set pars [dict merge [sky130::${type}_defaults] \
+        [list w $w l $l nf $nf topc 1 botc 1 viagate 0]]
+    sky130::${type}_draw $pars
+    box values -500um -500um 500um 500um
+    select clear
+    select area polycont
+    set strip [lindex [select bbox] 3]
+    select clear
+    set devices($name) [dict create w $w l $l nf $nf \
+        gate [expr {$strip * 0.005 - $w / 2.0 - 0.085}] pitch [expr {$l + 0.29}]]
+    return $name
+}
+
+# Places a device cell with its origin at x y.
+proc place {name x y} {
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $x] [um $y]
+}
+
+# Source/drain column k (0 at the left) of a placed device, as an x.
+proc column {name x k} {
+    global devices
+    set d $devices($name)
+    return [expr {$x + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+
+# Edge of the device's diffusion on one side (1 top, -1 bottom), as a y.
+proc edge {name y side} {
+    global devices
+    return [expr {$y + $side * [dict get $devices($name) w] / 2.0}]
+}
+
+# Gate contact on the side given: one mcon on the li strip at each finger, met1 stub to y_to.
+proc gate_to {name x y side y_to} {
+    global devices
+    set d $devices($name)
+    set yg [expr {$y + $side * ([dict get $d w] / 2.0 + [dict get $d gate])}]
+    for {set k 0} {$k < [dict get $d nf]} {incr k} {
+        set xg [expr {[column $name $x $k] + [dict get $d pitch] / 2.0}]
+        rect viali [expr {$xg - 0.085}] [expr {$yg - 0.085}] [expr {$xg + 0.085}] [expr {$yg + 0.085}]
+        rect metal1 [expr {$xg - 0.115}] [expr {$yg - 0.145}] [expr {$xg + 0.115}] [expr {$yg + 0.145}]
+        vwire metal1 $xg $yg $y_to
+        via1 $xg $y_to
+    }
+}
+
+# Source/drain column k extended from the diffusion on the side given to y_to, with a via there.
+proc column_to {name x y k side y_to {via 1}} {
+    set xc [column $name $x $k]
+    vwire metal1 $xc [expr {[edge $name $y $side] - $side * 0.1}] $y_to
+    if {$via} {via1 $xc $y_to}
+}
+
+# Ties column k to the device's own guard ring on li (a source on the body, or a dummy).
+proc column_to_ring {name x y k} {
+    global devices
+    set d $devices($name)
+    set xc [column $name $x $k]
+    set out [expr {$k == 0 ? -1 : 1}]
+    set half [expr {min(0.5, [dict get $d w] / 4.0)}]
+    rect locali [expr {$xc - $out * 0.06}] [expr {$y - $half}] \
+        [expr {$xc + $out * 0.6}] [expr {$y + $half}]
+}
+
+# Ties a dummy's gate to its guard ring on li, and both columns.
+proc tie_dummy {name x y} {
+    global devices
+    set d $devices($name)
+    set y1 [expr {$y + [dict get $d w] / 2.0 + [dict get $d gate]}]
+    rect locali [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y + [dict get $d w] / 2.0 + 0.8}]
+    column_to_ring $name $x $y 0
+    column_to_ring $name $x $y [dict get $d nf]
+}
+
+# Tracks: a met2 run per net and channel, painted last over the span of its vias.
+array set tracks {}
+
+proc track {key net y {width 0.4}} {
+    global tracks
+    set tracks($key) [dict create net $net y $y width $width xs {}]
+}
+
+proc track_y {key} {
+    global tracks
+    return [dict get $tracks($key) y]
+}
+
+proc track_at {key x} {
+    global tracks
+    dict lappend tracks($key) xs $x
+}
+
+proc draw_tracks {} {
+    global tracks
+    foreach key [array names tracks] {
+        set t $tracks($key)
+        set xs [lsort -real [dict get $t xs]]
+        if {[llength $xs] == 0} continue
+        hwire metal2 [dict get $t y] [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}] \
+            [dict get $t width]
+    }
+    array unset tracks
+}
+
+# Vertical met1 that joins the tracks named, at x.
+proc spine {x keys} {
+    set ys {}
+    foreach key $keys {
+        lappend ys [track_y $key]
+        track_at $key $x
+        via1 $x [track_y $key]
+    }
+    set ys [lsort -real $ys]
+    vwire metal1 $x [lindex $ys 0] [lindex $ys end] 0.3
+}
+
+# Port label on the left end of a track.
+proc pin {key} {
+    global tracks
+    set t $tracks($key)
+    set x [lindex [lsort -real [dict get $t xs]] 0]
+    set half [expr {[dict get $t width] / 2.0}]
+    set y [dict get $t y]
+    rect metal2 [expr {$x - 0.6}] [expr {$y - $half}] [expr {$x + 0.4}] [expr {$y + $half}]
+    label [dict get $t net] c metal2
+    port make
+}
+
+# ==============================================================================================
+# trobi_bank
+# ==============================================================================================
+
+proc draw_bank {} {
+    # Sizes
+    set nmain_w 13.5;  set nmain_l 13.5
+    set ncas_w  8;     set ncas_l  2
+    set pmain_w 30;    set pmain_l 12
+    set pcas_w  20;    set pcas_l  1
+    set feed_w  40;    set feed_l  2
+    set feedc_w 20;    set feedc_l 0.5
+    set mnb_w   3.4;   set mnb_l   13.5
+    set mpb_w   1;     set mpb_l   6
+    set sw_w    0.42;  set sw_l    0.5
+    set rnc_w   1;     set rnc_l   52
+    set npitch  [expr {$nmain_l + $ncas_l + 1.5}]
+    set ppitch  [expr {$pmain_l + $pcas_l + 2}]
+
+    # Unit order, mirrored about the centre, a dummy at each end
+    set nunits {DUMMY SNK1 SNK2 SNK3 SNK4 PGB PGB NG NG PGB PGB SNK4 SNK3 SNK2 SNK1 DUMMY}
+    set punits {DUMMY SRC1 SRC2 PGB PGB PGB PGB SRC2 SRC1 DUMMY}
+
+    set nmain [device sky130_fd_pr__nfet_01v8 $nmain_w $nmain_l]
+    set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
+    set pmain [device sky130_fd_pr__pfet_01v8_lvt $pmain_w $pmain_l]
+    set pcas  [device sky130_fd_pr__pfet_01v8_lvt $pcas_w $pcas_l]
+    set feed  [device sky130_fd_pr__pfet_01v8_lvt $feed_w $feed_l]
+    set feedc [device sky130_fd_pr__pfet_01v8 $feedc_w $feedc_l]
+    set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
+    set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
+    set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
+    set rnc   [string map {. p} "res_high_po_w${rnc_w}_l${rnc_l}"]
+    load $rnc -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rnc_w l $rnc_l wmin $rnc_w wmax $rnc_w]]
+    load trobi_bank -silent
+
+    # Row heights and tracks, bottom to top
+    set y_nmain 0
+    track G.NG NG [expr {$y_nmain - $nmain_w / 2 - 1.85}]
+    track A.VSS  VSS  [expr {$y_nmain + $nmain_w / 2 + 2.75}] 2.0
+    set y 11.2
+    foreach net {NG SNK1 SNK2 SNK3 SNK4 PGB PCB} {
+        track A.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    set y_ncas [expr {$y + 0.4 + $ncas_w / 2 + 0.9}]
+    set y [expr {$y_ncas + $ncas_w / 2 + 2.0}]
+    foreach net {NC PCB PC PDI} {
+        track G.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    set y_pcas [expr {$y + 0.6 + $pcas_w / 2 + 1.0}]
+    set y [expr {$y_pcas + $pcas_w / 2 + 2.0}]
+    foreach net {VSS PX11 PX12 PX21 PX22 PCB NC SRC1 SRC2 PGB} {
+        track B.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    track B.VDD VDD [expr {$y + 0.6}] 2.0
+    set y_pmain [expr {$y + 1.6 + $pmain_w / 2 + 1.0}]
+    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / 2}]
+    track T.PGB PGB [expr {$y_pmain + $pmain_w / 2 + 1.85}]
+    track T.PG  PG  [expr {$y_feed + $feed_w / 2 + 1.85}]
+
+    # NMOS rows: mains on VSS, gate down to NG; cascode over each main's drain column
+    set x0 0
+    set offset [expr {[column $nmain 0 1] - [column $ncas 0 0]}]
+    set i 0
+    foreach net $nunits {
+        set x [expr {$x0 + $i * $npitch}]
+        set xc [expr {$x + $offset}]
+        place $nmain $x $y_nmain
+        place $ncas $xc $y_ncas
+        if {$net eq "DUMMY"} {
+            tie_dummy $nmain $x $y_nmain
+            tie_dummy $ncas $xc $y_ncas
+        } else {
+            gate_to $nmain $x $y_nmain -1 [track_y G.NG]
+            track_at G.NG $x
+            column_to_ring $nmain $x $y_nmain 0
+            column_to $nmain $x $y_nmain 0 1 [track_y A.VSS]
+            track_at A.VSS [column $nmain $x 0]
+            column_to $nmain $x $y_nmain 1 1 [edge $ncas $y_ncas -1] 0
+            gate_to $ncas $xc $y_ncas 1 [track_y G.NC]
+            track_at G.NC $xc
+            column_to $ncas $xc $y_ncas 1 -1 [track_y A.$net]
+            track_at A.$net [column $ncas $xc 1]
+        }
+        incr i
+    }
+
+    # MNB: PCB generator main, at the right end of the NMOS main row
+    set x [expr {$x0 + $i * $npitch - $nmain_l / 2 + $mnb_l / 2}]
+    place $mnb $x $y_nmain
+    gate_to $mnb $x $y_nmain -1 [track_y G.NG]
+    track_at G.NG $x
+    column_to_ring $mnb $x $y_nmain 0
+    column_to $mnb $x $y_nmain 0 1 [track_y A.VSS]
+    track_at A.VSS [column $mnb $x 0]
+    column_to $mnb $x $y_nmain 1 1 [track_y A.PCB]
+    track_at A.PCB [column $mnb $x 1]
+    set x_end [expr {$x + $mnb_l / 2 + 2}]
+
+    # PMOS rows, centred over the NMOS units: mains on VDD, gate up to PGB
+    set xn_centre [expr {$x0 + ([llength $nunits] - 1) * $npitch / 2.0}]
+    set xp0 [expr {$xn_centre - ([llength $punits] - 1) * $ppitch / 2.0}]
+    set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
+    set i 0
+    set source 0
+    foreach net $punits {
+        set x [expr {$xp0 + $i * $ppitch}]
+        set xc [expr {$x + $offset}]
+        place $pmain $x $y_pmain
+        place $pcas $xc $y_pcas
+        if {$net eq "DUMMY"} {
+            tie_dummy $pmain $x $y_pmain
+            tie_dummy $pcas $xc $y_pcas
+        } else {
+            gate_to $pmain $x $y_pmain 1 [track_y T.PGB]
+            track_at T.PGB $x
+            column_to_ring $pmain $x $y_pmain 0
+            column_to $pmain $x $y_pmain 0 -1 [track_y B.VDD]
+            track_at B.VDD [column $pmain $x 0]
+            column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
+            gate_to $pcas $xc $y_pcas -1 [track_y G.PCB]
+            track_at G.PCB $xc
+            column_to $pcas $xc $y_pcas 1 1 [track_y B.$net]
+            track_at B.$net [column $pcas $xc 1]
+            # Source units' inner node to its power-down switch
+            if {$net ne "PGB"} {
+                set px [lindex {PX11 PX21 PX22 PX12} $source]
+                via1 [column $pmain $x 1] [track_y B.$px]
+                track_at B.$px [column $pmain $x 1]
+                incr source
+            }
+        }
+        incr i
+    }
+    set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
+
+    # Feed MPF/MPFC, then MPB, right of the PMOS units
+    set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_l / 2 + 4}]
+    set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
+    place $feed $x $y_feed
+    place $feedc $xc $y_pcas
+    gate_to $feed $x $y_feed 1 [track_y T.PG]
+    track_at T.PG $x
+    column_to_ring $feed $x $y_feed 0
+    column_to $feed $x $y_feed 0 -1 [track_y B.VDD]
+    track_at B.VDD [column $feed $x 0]
+    column_to $feed $x $y_feed 1 -1 [edge $feedc $y_pcas 1] 0
+    gate_to $feedc $xc $y_pcas -1 [track_y G.PC]
+    track_at G.PC $xc
+    column_to $feedc $xc $y_pcas 1 1 [track_y B.NC]
+    track_at B.NC [column $feedc $xc 1]
+    set x [expr {$xc + $feedc_l / 2 + $mpb_l / 2 + 4}]
+    place $mpb $x $y_pcas
+    gate_to $mpb $x $y_pcas -1 [track_y G.PCB]
+    track_at G.PCB $x
+    column_to_ring $mpb $x $y_pcas 0
+    column_to $mpb $x $y_pcas 0 1 [track_y B.VDD]
+    track_at B.VDD [column $mpb $x 0]
+    column_to $mpb $x $y_pcas 1 1 [track_y B.PCB]
+    track_at B.PCB [column $mpb $x 1]
+    set xp_last [expr {$x + $mpb_l / 2 + 1}]
+
+    # One n-well over every PMOS device
+    rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
+        [expr {$xp_last + 1}] [expr {$y_feed + $feed_w / 2 + 1.2}]
+
+    # Power-down pull-downs of the source units' inner nodes, left of the n-well
+    set x [expr {$xp0 - 12}]
+    foreach px {PX11 PX12 PX21 PX22} {
+        place $sw $x $y_pcas
+        gate_to $sw $x $y_pcas -1 [track_y G.PDI]
+        track_at G.PDI $x
+        column_to_ring $sw $x $y_pcas 0
+        column_to $sw $x $y_pcas 0 1 [track_y B.VSS]
+        track_at B.VSS [column $sw $x 0]
+        column_to $sw $x $y_pcas 1 1 [track_y B.$px]
+        track_at B.$px [column $sw $x 1]
+        set x [expr {$x - 3}]
+    }
+
+    # RNC: two segments under the NG diode units, turned to run along the row
+    set end [expr {$rnc_l / 2 + 1.0}]
+    set y_upper [expr {[track_y G.NG] - 2.4}]
+    set y_lower [expr {$y_upper - 3.4}]
+    foreach y [list $y_upper $y_lower] {
+        box values 0 0 0 0
+        getcell $rnc 90 child 0 0 parent [um $xn_centre] [um $y]
+    }
+    track R.NC NC [expr {$y_lower - 2.4}]
+    vwire metal1 [expr {$xn_centre + $end}] $y_upper [track_y G.NG] 0.3
+    via1 [expr {$xn_centre + $end}] [track_y G.NG]
+    track_at G.NG [expr {$xn_centre + $end}]
+    vwire metal1 [expr {$xn_centre - $end}] $y_upper $y_lower 0.3
+    vwire metal1 [expr {$xn_centre + $end}] $y_lower [track_y R.NC] 0.3
+    via1 [expr {$xn_centre + $end}] [track_y R.NC]
+    track_at R.NC [expr {$xn_centre + $end}]
+
+    # Spines at the left end join each net's tracks
+    set x [expr {$x0 - $nmain_l / 2 - 3}]
+    foreach keys {{G.NG A.NG} {R.NC G.NC B.NC} {A.PGB B.PGB T.PGB} {A.PCB G.PCB B.PCB}
+                  {A.VSS B.VSS}} {
+        spine $x $keys
+        set x [expr {$x - 1.2}]
+    }
+
+    # Pins
+    foreach key {B.VDD A.VSS G.PDI T.PG G.PC T.PGB G.PCB G.NG G.NC
+                 A.SNK1 A.SNK2 A.SNK3 A.SNK4 B.SRC1 B.SRC2} {
+        pin $key
+    }
+    draw_tracks
+    gds write trobi_bank.gds
+}
+
+# ==============================================================================================
+# Blocks
+# ==============================================================================================
+
+draw_bank
+quit -noprompt

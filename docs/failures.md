@@ -80,3 +80,10 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   also let 3 of 40 bank mismatch samples settle in the off state until it was updated.
 - **final.raw refused as garbled** when a deck's save list began with a vector also written to
   final.raw (ngspice writes it twice). The decks save v(vddi) first.
+
+## Layout
+- **Two PMOS gates floating in the first bank layout (`signoff run signoff/trobi_bank.toml --only
+  drc,lvs`).** LVS found the last source unit's main and the feed MPF each with a gate net of its own.
+  Cause: layout/trobi.tcl sized each met2 track over the x of the columns it recorded, and for gate
+  tracks it recorded the source column, half a gate length left of the gate's via, so the rightmost
+  via landed past the track's end. Fix: gate tracks record the gate's own x.
