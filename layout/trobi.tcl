@@ -186,7 +186,7 @@ proc draw_bank {} {
     set pmain_w 30;    set pmain_l 12
     set pcas_w  20;    set pcas_l  1
     set feed_w  40;    set feed_l  2
-    set feedc_w 20;    set feedc_l 0.5
+    set feedc_w 90;    set feedc_l 0.5
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
     set sw_w    0.42;  set sw_l    0.5
