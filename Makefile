@@ -34,8 +34,7 @@ pytest: build/.deps
 signoff: build/.deps layout
 	@status=0; for c in $(CONFIGS); do \
 	  log=build/signoff_$$(basename $$c .toml).log; \
-	  signoff run $$c > $$log 2>&1; \
-	  grep -v '^        note: .* met on the schematic' $$log; \
+	  signoff run $$c 2>&1 | tee $$log; \
 	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; status=1;; esac; \
 	done; \
