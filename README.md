@@ -103,7 +103,7 @@ supply brownouts).
 | Every output within 1 % of final after a 10 us dip of the supply to 1.0 V (schematic) | at most 2 | 0.70276 | us | tt tdown=1e-05 vlow=1.0 | 0.5187 | 0.70276 | met on the schematic |
 | First flag rise after the dip began, after every output is within 5 % of final (schematic) | at least 0 | 0.82084 | us | ss_cold_rlow tdown=1e-05 vlow=1.0 | 0.82084 | 1.4332 | met on the schematic |
 
-![Function bench at tt: outputs and flag through power-up, power-down and release](docs/function_tt.png)
+![Function bench at tt: outputs and flag through power-up, power-down and release](doc/function_tt.png)
 
 The plot is from `make run` (`signoff sim signoff/trobi.toml function --corner tt`, schematic).
 
@@ -116,7 +116,7 @@ The plot is from `make run` (`signoff sim signoff/trobi.toml function --corner t
 | benches, plain ngspice decks | benches/*.sp (fixture.sp is the shared surroundings) |
 | measurement code (settling, flag, lead, ratios) and its tests | measure/, tests/ |
 | sign-off configuration, locked limits, pending list | signoff/trobi.toml, signoff/trobi.limits.toml, signoff/pending |
-| design review table, design failures, attempt records | docs/review.md, docs/failures.md, docs/attempts.md |
+| design review table, design failures, attempt records | doc/design_review.rst, doc/failures.md, doc/attempts.md |
 | layout, model, datasheet | not built yet (signoff/pending) |
 
 ## Signal interface

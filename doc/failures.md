@@ -61,7 +61,7 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   ff_hot_rhigh -9.4 us).** Cause: the steep replica (core not yet final) and the starved canary
   (headroom) fall together and cancel in one ratio; below 1.2 V the outputs' shortfall comes from the
   bank's feed, so an unstarved canary follows them within 1 % and cannot close the window either.
-  Fix: two comparisons, the second with a canary offset by one lvt VGS (docs/attempts.md).
+  Fix: two comparisons, the second with a canary offset by one lvt VGS (doc/attempts.md).
 - **Headroom canary offset diode with its body on VSS** grew when cold and left the canary at 0.76 of
   its twin at ss_cold_rlow, 1.62 V (window shut at the operating point). Fix: W=4 L=8, body on its
   source (own p-well in layout).
@@ -69,7 +69,7 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   -2.5 us).** Cause: BGOOD keeps about 0.5 V through a collapse (clamped one junction above the dead
   supply) and reads high as the supply returns; SU, dragged below VSS by its capacitors and clamped,
   returned to only 0.92 V and the core restarted late (settle 2.7 us at ss_cold). Fix: a latch on SU
-  and a supply-loss discharge of BGOOD (docs/attempts.md).
+  and a supply-loss discharge of BGOOD (doc/attempts.md).
 
 ## Benches and measurement
 - **Ammeters read 1.4 % off with every node settled (pdrelease bench, ff_hot_rhigh, 1 ns step).**

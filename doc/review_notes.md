@@ -12,7 +12,7 @@ the sign-off run named at the end; no block is drawn yet, so no row is met extra
 | DR-4 core output stack at ss_cold_rlow | MN2 wide, its body on NY; dc bench prints margin_core_diode_v and margin_core_out_v at every grid point | met: see the headroom table below |
 | DR-5 start-up current not measurable | trobi_nets has port VDDSU; the dc bench feeds it through its own ammeter (istart_na); startup_branch row over the vdd x temp grid | met at every corner |
 | DR-6 dead cascode gate deadlocks the start | MS2 pulls PC low and MK3 pulls PCB low while SU is high; PC now also follows PG (MNF), so it cannot starve the mirror; startup and pdrelease decks prebias PG, PC, PGB, PCB to VDD through 1 GOhm | met (startup, pdrelease rows). Changed from the plan: PC and PCB clamp to VDD in power-down (their generators are a follower and a PMOS diode; a VSS clamp on the PMOS diode would draw tens of uA) |
-| DR-7 comparator high through the rise | window comparator in trobi_bgood; startup_lead and pdrelease_lead rows | met at every corner and ramp after two changes: the replica's diode is lvt, and the window takes two comparisons (replica against an unstarved canary C2; a headroom canary C1 that needs more supply than the bank's feed, against its twin C3). One ratio could not tell an unfinished rise from lost headroom on a 100 us ramp (docs/attempts.md) |
+| DR-7 comparator high through the rise | window comparator in trobi_bgood; startup_lead and pdrelease_lead rows | met at every corner and ramp after two changes: the replica's diode is lvt, and the window takes two comparisons (replica against an unstarved canary C2; a headroom canary C1 that needs more supply than the bank's feed, against its twin C3). One ratio could not tell an unfinished rise from lost headroom on a 100 us ramp (doc/attempts.md) |
 | DR-8 supply collapse or dip leaves the flag wrong | brownout bench, project rows brownout_* (2 and 20 us collapses, 10 us dip to 1.0 V) | met at every corner after two changes: a latch on SU (an inverter and a 1 uA current-limited pull-up that MS3 overpowers) brings SU back to 1.2 V after a collapse, and a supply-loss discharge in trobi_bgood (a node F held on a capacitor powers an inverter of VDD that empties BGOOD while VDD is gone) |
 | DR-9 start-up pull-up at the wrong corner, too slow | stack of 12 pfet_01v8_lvt W=0.42 L=20; 1 pF storage capacitor and 120 fF ramp capacitor; startup_branch row over the whole grid (ff at -40 C included); startup and pdrelease rows at ss corners | met |
 | DR-10 negative start-up figures, wrong end state passing | measure/trobi_measure.py definitions; tests/test_measure.py cases slow_ramp, flag_bounce, wrong_end beside exp_rise, exp_fall and the garbled files | met (29 tests pass) |
