@@ -102,8 +102,5 @@ XMLP  SUN  SU   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1
 * Off (VSG = 0) while the core runs and in power-down: pfet_01v8, picoamps.
 XMLU  SU   SUN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Estimated wire loads (schematic only; removed once the block is drawn and extracted).
-CW_SU  SU  VSS 15f
-CW_SB  SB  VSS 5f
-CW_SUN SUN VSS 5f
+* Wiring capacitance comes from the extracted layout (layout/trobi.tcl), not from this file.
 .ends trobi_startup

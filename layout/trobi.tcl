@@ -396,8 +396,190 @@ proc draw_bank {} {
 }
 
 # ==============================================================================================
+# trobi_startup
+# ==============================================================================================
+
+proc draw_startup {} {
+    # Sizes
+    set stack_w 0.42;  set stack_l 20;  set stack_n 12
+    set ms3_w   10;    set ms3_l   2
+    set sw_w    1;     set sw_l    0.5
+    set inj_w   2;     set inj_l   0.5
+    set mk1_w   4;     set mk1_l   0.5
+    set mlp_w   0.42;  set mlp_l   2
+    set mlu_w   0.42;  set mlu_l   8
+    set csb_w   22.4
+    set csu_w   7.5
+    set stack_pitch 2.8
+
+    set stack [device sky130_fd_pr__pfet_01v8_lvt $stack_w $stack_l]
+    set ms3   [device sky130_fd_pr__nfet_01v8_lvt $ms3_w $ms3_l]
+    set ms1   [device sky130_fd_pr__nfet_01v8_lvt $inj_w $inj_l]
+    set nsw   [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
+    set ninj  [device sky130_fd_pr__nfet_01v8 $inj_w $inj_l]
+    set mk1   [device sky130_fd_pr__nfet_01v8 $mk1_w $mk1_l]
+    set msw   [device sky130_fd_pr__pfet_01v8_hvt $sw_w $sw_l]
+    set mpre  [device sky130_fd_pr__pfet_01v8 $sw_w $sw_l]
+    set mlp   [device sky130_fd_pr__pfet_01v8 $mlp_w $mlp_l]
+    set mlu   [device sky130_fd_pr__pfet_01v8 $mlu_w $mlu_l]
+    foreach {cap w} [list csb $csb_w csu $csu_w] {
+        set cell($cap) [string map {. p} "cap_mim_m3_1_w${w}_l${w}"]
+        load $cell($cap) -silent
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    }
+    load trobi_startup -silent
+
+    # Vias to the MIM plates
+    set via2 {{x y} {
+        rect metal2 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }}
+    set via3 {{x y} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }}
+
+    # Row heights and tracks: NMOS row at 0, channel, PMOS row with the stack at y_p
+    set y_n 0
+    set y_p 27.5
+    set y [expr {-$ms3_w / 2 - 2.0}]
+    foreach net {SU NY PDI PGB} {
+        track G.$net $net $y
+        set y [expr {$y - 0.8}]
+    }
+    track A.VSS VSS 7.2 1.0
+    set y 8.2
+    foreach net {SU NX PC NG PCB SUN SB} {
+        track A.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    track A.VDD VDD [expr {$y + 0.2}] 1.0
+    track S.NX NX $y_p
+    set y [expr {$y_p + 3.0}]
+    foreach net {PDI PDB SU SUN} {
+        track T.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+
+    # Stack: each device turned so that its 20 um length runs up the row, gates on NX along the
+    # middle. The series joins alternate between the top and bottom ends, so each is a short jumper.
+    set half [expr {[dict get $::devices($stack) pitch] / 2.0}]
+    for {set k 0} {$k < $stack_n} {incr k} {
+        set x [expr {$k * $stack_pitch}]
+        box values 0 0 0 0
+        getcell $stack 90 child 0 0 parent [um $x] [um $y_p]
+        set xg [expr {$x + $stack_w / 2.0 + [dict get $::devices($stack) gate]}]
+        rect viali [expr {$xg - 0.085}] [expr {$y_p - 0.085}] [expr {$xg + 0.085}] [expr {$y_p + 0.085}]
+        via1 $xg $y_p
+        track_at S.NX $xg
+        if {$k < $stack_n - 1} {
+            set side [expr {$k % 2 ? -1 : 1}]
+            hwire metal1 [expr {$y_p + $side * $half}] $x [expr {$x + $stack_pitch}] 0.23
+        }
+    }
+    set x_last [expr {($stack_n - 1) * $stack_pitch}]
+    foreach {x key} [list 0 A.VDD $x_last A.SB] {
+        vwire metal1 $x [expr {$y_p - $half}] [track_y $key]
+        via1 $x [track_y $key]
+        track_at $key $x
+    }
+
+    # Small PMOS right of the stack: gates up, columns down into the channel
+    set x [expr {$x_last + 3.0}]
+    foreach {dev gate drain source} [list \
+            $msw  PDI SU  SB \
+            $mpre PDB SB  VDD \
+            $mlp  SU  SUN VDD \
+            $mlu  SUN SU  VDD] {
+        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
+        set x [expr {$x + $half_cell}]
+        place $dev $x $y_p
+        gate_to $dev $x $y_p 1 [track_y T.$gate]
+        track_at T.$gate $x
+        if {$source eq "VDD"} {column_to_ring $dev $x $y_p 0}
+        column_to $dev $x $y_p 0 -1 [track_y A.$source]
+        track_at A.$source [column $dev $x 0]
+        column_to $dev $x $y_p 1 -1 [track_y A.$drain]
+        track_at A.$drain [column $dev $x 1]
+        set x [expr {$x + $half_cell + 1.0}]
+    }
+    set x_pmos_end $x
+
+    # One n-well over every PMOS device
+    rect nwell -2.0 [expr {$y_p - $half - 1.3}] [expr {$x_pmos_end - 0.2}] [expr {$y_p + $half + 1.3}]
+
+    # NMOS row under the stack, clear of its end columns: gates down, columns up
+    set x 3.0
+    foreach {dev gate drain source} [list \
+            $ms3  NY  SU  VSS \
+            $nsw  PDI SU  VSS \
+            $ms1  SU  VDD NX \
+            $ninj SU  PC  VSS \
+            $mk1  SU  VDD NG \
+            $ninj SU  PCB VSS \
+            $ninj SU  SUN VSS] {
+        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
+        set x [expr {$x + $half_cell}]
+        place $dev $x $y_n
+        gate_to $dev $x $y_n -1 [track_y G.$gate]
+        track_at G.$gate $x
+        if {$source eq "VSS"} {column_to_ring $dev $x $y_n 0}
+        column_to $dev $x $y_n 0 1 [track_y A.$source]
+        track_at A.$source [column $dev $x 0]
+        column_to $dev $x $y_n 1 1 [track_y A.$drain]
+        track_at A.$drain [column $dev $x 1]
+        set x [expr {$x + $half_cell + 1.0}]
+    }
+
+    # MIM capacitors over the PMOS row, top plate (met4) on VDD, bottom plate (met3) tabs down to
+    # their tracks. The vias sit off the plates, clear of the MIM layer.
+    foreach {cap w x_cap net x_bottom x_top} [list \
+            csb $csb_w [expr {$x_last / 2.0}]      SB -6.0 2.0 \
+            csu $csu_w [expr {$x_pmos_end - 6.0}] SU -2.0 0.5] {
+        box values 0 0 0 0
+        getcell $cell($cap) child 0 0 parent [um $x_cap] [um $y_p]
+        set plate_bottom [expr {$y_p - $w / 2.0}]
+        set xb [expr {$x_cap + $x_bottom}]
+        vwire metal3 $xb [track_y A.$net] $plate_bottom 0.6
+        apply $via2 $xb [track_y A.$net]
+        track_at A.$net $xb
+        set xt [expr {$x_cap + $x_top}]
+        vwire metal4 $xt [track_y A.VDD] [expr {$y_p - $w / 2.0 + 1.0}] 0.6
+        apply $via3 $xt [track_y A.VDD]
+        rect metal3 [expr {$xt - 0.25}] [expr {[track_y A.VDD] - 0.25}] \
+            [expr {$xt + 1.05}] [expr {[track_y A.VDD] + 0.25}]
+        apply $via2 [expr {$xt + 0.8}] [track_y A.VDD]
+        track_at A.VDD [expr {$xt + 0.8}]
+    }
+
+    # Spines: NX on the left, the gate nets on the right
+    spine -2.5 {S.NX A.NX}
+    set x [expr {$x_pmos_end + 2.0}]
+    foreach keys {{T.PDI G.PDI} {T.SU A.SU G.SU} {T.SUN A.SUN}} {
+        spine $x $keys
+        set x [expr {$x + 1.2}]
+    }
+
+    # PGB reaches no device in this block: a met2 stub keeps it a port
+    track_at G.PGB 3.0
+    track_at G.PGB 5.0
+
+    # Pins
+    foreach key {A.VDD A.VSS G.PDI T.PDB A.PC A.NX G.NY A.SU A.NG G.PGB A.PCB} {
+        pin $key
+    }
+    draw_tracks
+    gds write trobi_startup.gds
+}
+
+# ==============================================================================================
 # Blocks
 # ==============================================================================================
 
 draw_bank
+draw_startup
 quit -noprompt
