@@ -27,6 +27,7 @@ layout:
 	rm -f build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trobi.tcl </dev/null >magic.log 2>&1
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_bank.gds doc/layout_trobi_bank.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_core.gds doc/layout_trobi_core.png 500 760
 
 pytest: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -41,7 +41,8 @@
 * ff_hot). After an ideal PG step the sources settle to 1 % in 0.62 us at ff_hot and 0.76 us at
 * ff_hot_rhigh. The whole IP's figures are in the sign-off run (README).
 * Extracted block alone (benches/bank.sp, `signoff run signoff/trobi_bank.toml`): every output within
-* -0.07 % (ss_cold) to +0.84 % (ff_hot) of the 10 uA feed; DRC clean, LVS matched.
+* -0.03 % (ss_cold) to +0.63 % (ff_hot) of the 10 uA feed; DRC clean, LVS matched. MPFC is drawn
+* as five fingers of 18 um to fit the cascode row.
 
 * NMOS unit: main on NG under its cascode on NC. Ports: drain, cascode gate, gate, source.
 .subckt trobi_bank_nu D NC NG VSS

@@ -12,6 +12,10 @@
 *   PC  cascode gate of the core and of the bank's feed, PG less one VGS (follower MNF, load MN3)
 *   NX  MN1 drain, compensated node; NY  MN1 gate = VGS1 = I*R1
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
+* Layout (layout/trobi.tcl): MP1/MP2 as four W=10 units each, ABBA ABBA between dummies, with
+* MP1C/MP2C under them as four two-finger units each; MN2 in a deep n-well, its p-well tapped to NY.
+* Extracted block alone (benches/core.sp, `signoff run signoff/trobi_core.toml`): core current
+* 10.03 uA at tt, 10.10 uA at ss_cold, 9.74 uA at ff_hot (feed copy); DRC clean, LVS matched.
 
 .subckt trobi_core VDD VSS PG PC NX NXG NY
 
@@ -54,9 +58,5 @@ XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.5
 * Compensation: kit MIM capacitor from NX to VSS makes NX the dominant pole (about 2 pF).
 XCX NX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Estimated wire loads (schematic only; removed once the block is drawn and extracted).
-CW_PG  PG  VSS 20f
-CW_PC  PC  VSS 10f
-CW_NX  NX  VSS 10f
-CW_NY  NY  VSS 15f
+* No wire loads here: the layout's extraction (parasitics "c") carries them.
 .ends trobi_core

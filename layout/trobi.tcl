@@ -186,7 +186,7 @@ proc draw_bank {} {
     set pmain_w 30;    set pmain_l 12
     set pcas_w  20;    set pcas_l  1
     set feed_w  40;    set feed_l  2
-    set feedc_w 90;    set feedc_l 0.5
+    set feedc_w 90;    set feedc_l 0.5;  set feedc_nf 5
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
     set sw_w    0.42;  set sw_l    0.5
@@ -203,7 +203,7 @@ proc draw_bank {} {
     set pmain [device sky130_fd_pr__pfet_01v8_lvt $pmain_w $pmain_l]
     set pcas  [device sky130_fd_pr__pfet_01v8_lvt $pcas_w $pcas_l]
     set feed  [device sky130_fd_pr__pfet_01v8_lvt $feed_w $feed_l]
-    set feedc [device sky130_fd_pr__pfet_01v8 $feedc_w $feedc_l]
+    set feedc [device sky130_fd_pr__pfet_01v8 [expr {$feedc_w / $feedc_nf}] $feedc_l $feedc_nf]
     set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
     set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
@@ -317,22 +317,29 @@ proc draw_bank {} {
     }
     set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
 
-    # Feed MPF/MPFC, then MPB, right of the PMOS units
+    # Feed MPF/MPFC, then MPB, right of the PMOS units. MPFC is drawn in fingers to fit the cascode
+    # row; its sources meet MPF's drain on a met2 stub where the source tracks have already ended.
     set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_l / 2 + 4}]
     set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
     place $feed $x $y_feed
     place $feedc $xc $y_pcas
+    track F.NPF NPF [track_y B.SRC2]
     gate_to $feed $x $y_feed 1 [track_y T.PG]
     track_at T.PG $x
     column_to_ring $feed $x $y_feed 0
     column_to $feed $x $y_feed 0 -1 [track_y B.VDD]
     track_at B.VDD [column $feed $x 0]
-    column_to $feed $x $y_feed 1 -1 [edge $feedc $y_pcas 1] 0
+    column_to $feed $x $y_feed 1 -1 [track_y F.NPF]
+    track_at F.NPF [column $feed $x 1]
     gate_to $feedc $xc $y_pcas -1 [track_y G.PC]
-    track_at G.PC $xc
-    column_to $feedc $xc $y_pcas 1 1 [track_y B.NC]
-    track_at B.NC [column $feedc $xc 1]
-    set x [expr {$xc + $feedc_l / 2 + $mpb_l / 2 + 4}]
+    track_at G.PC [column $feedc $xc 0]
+    track_at G.PC [column $feedc $xc $feedc_nf]
+    for {set k 0} {$k <= $feedc_nf} {incr k} {
+        set key [expr {$k % 2 ? "B.NC" : "F.NPF"}]
+        column_to $feedc $xc $y_pcas $k 1 [track_y $key]
+        track_at $key [column $feedc $xc $k]
+    }
+    set x [expr {[column $feedc $xc $feedc_nf] + $mpb_l / 2 + 4}]
     place $mpb $x $y_pcas
     gate_to $mpb $x $y_pcas -1 [track_y G.PCB]
     track_at G.PCB $x
@@ -396,8 +403,255 @@ proc draw_bank {} {
 }
 
 # ==============================================================================================
+# trobi_core
+# ==============================================================================================
+
+proc draw_core {} {
+    # Local helpers: via stacks to met3 and met4, and a dummy's columns tied across its fingers
+    set via2 {{x y} {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }}
+    set via3 {{x y} {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }}
+    set tie_columns {{name x y} {
+        global devices
+        set d $devices($name)
+        set half [expr {min(0.5, [dict get $d w] / 4.0)}]
+        rect locali [expr {[column $name $x 0] - 0.085}] [expr {$y - $half}] \
+            [expr {[column $name $x [dict get $d nf]] + 0.085}] [expr {$y + $half}]
+    }}
+
+    # Sizes
+    set mp_w    40;    set mp_l    2;    set mp_units 4
+    set mpc_w   90;    set mpc_l   0.5;  set mpc_nf   2
+    set mn1_w   10;    set mn1_l   2
+    set mn2_w   40;    set mn2_l   1;    set mn2_nf   4
+    set mn3_w   12;    set mn3_l   2
+    set mnf_w   4;     set mnf_l   2
+    set r1_w    1;     set r1_l    42
+    set cx_w    30;    set cx_l    30
+    set ppitch  5
+    set rpitch  3.4
+
+    # Mirror order: MP1 (A) and MP2 (B) as ABBA ABBA, a dummy at each end
+    set punits {DUMMY A B B A A B B A DUMMY}
+    set drain  {A PG B NX}
+    set inner  {A NP1 B NP2}
+
+    set pmain [device sky130_fd_pr__pfet_01v8_lvt [expr {$mp_w / $mp_units}] $mp_l]
+    set pcas  [device sky130_fd_pr__pfet_01v8 [expr {$mpc_w / double($mp_units * $mpc_nf)}] $mpc_l $mpc_nf]
+    set mn1   [device sky130_fd_pr__nfet_01v8_lvt $mn1_w $mn1_l]
+    set mn2   [device sky130_fd_pr__nfet_01v8_lvt [expr {$mn2_w / $mn2_nf}] $mn2_l $mn2_nf]
+    set mn3   [device sky130_fd_pr__nfet_01v8 $mn3_w $mn3_l]
+    set mnf   [device sky130_fd_pr__nfet_01v8 $mnf_w $mnf_l]
+    set r1    [string map {. p} "res_high_po_w${r1_w}_l${r1_l}"]
+    load $r1 -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $r1_w l $r1_l wmin $r1_w wmax $r1_w]]
+    set cx    "cap_mim_m3_1_w${cx_w}_l${cx_l}"
+    load $cx -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cx_w l $cx_l]]
+    load trobi_core -silent
+
+    # Column x of each block
+    set x_r1  20
+    set x_mn3 1
+    set x_mn1 7
+    set x_mnf 13
+    set x_mn2 24
+    set x_cx  24
+
+    # MN2's deep n-well: the ring's contact line sits gw/2, gh/2 from MN2's centre
+    set well_w 11
+    set well_h 16
+
+    # Rows and tracks, bottom to top
+    set y_r1 0
+    set y_n  30
+    track R.VSS VSS [expr {$y_r1 + $rpitch}]
+    track R.NY  NY  [expr {$y_r1 + 4 * $rpitch}]
+    track N.NXG NXG [expr {$y_n - 9.6}]
+    track N.PG  PG  [expr {$y_n - 8.8}]
+    track N.NY  NY  [expr {$y_n - 8.0}]
+    track A.VSS VSS [expr {$y_n + 8.9}] 0.8
+    set y [expr {$y_n + 9.9}]
+    foreach net {NX PC PG NY} {
+        track A.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    track A.VDD VDD [expr {$y + 0.1}] 0.8
+    track G.PC  PC  [expr {$y + 1.2}]
+    set dnwell_top [expr {$y_n + $well_h / 2.0 + 0.315}]
+    set y_pcas [expr {max([track_y G.PC] + 1.85, $dnwell_top + 5.2 + 1.2) + [edge $pcas 0 1]}]
+    set y [expr {$y_pcas + [edge $pcas 0 1] + 2.0}]
+    foreach net {PG NX NP1 NP2} {
+        track B.$net $net $y
+        set y [expr {$y + 0.8}]
+    }
+    track B.VDD VDD [expr {$y + 0.6}] 2.0
+    set y_pmain [expr {$y + 1.6 + [edge $pmain 0 1] + 1.0}]
+    track T.PG PG [expr {$y_pmain + [edge $pmain 0 1] + 1.85}]
+
+    # PMOS rows: mains on VDD with their gates up to PG, cascodes under each main's drain column
+    set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
+    set i 0
+    foreach unit $punits {
+        set x [expr {$i * $ppitch}]
+        set xc [expr {$x + $offset}]
+        place $pmain $x $y_pmain
+        place $pcas $xc $y_pcas
+        if {$unit eq "DUMMY"} {
+            tie_dummy $pmain $x $y_pmain
+            tie_dummy $pcas $xc $y_pcas
+            apply $tie_columns $pcas $xc $y_pcas
+        } else {
+            set np [dict get $inner $unit]
+            gate_to $pmain $x $y_pmain 1 [track_y T.PG]
+            track_at T.PG $x
+            column_to_ring $pmain $x $y_pmain 0
+            column_to $pmain $x $y_pmain 0 -1 [track_y B.VDD]
+            track_at B.VDD [column $pmain $x 0]
+            column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
+            via1 [column $pmain $x 1] [track_y B.$np]
+            track_at B.$np [column $pmain $x 1]
+            gate_to $pcas $xc $y_pcas -1 [track_y G.PC]
+            track_at G.PC [column $pcas $xc 0]
+            track_at G.PC [column $pcas $xc $mpc_nf]
+            for {set k 1} {$k <= $mpc_nf} {incr k} {
+                set key B.[expr {$k % 2 ? [dict get $drain $unit] : $np}]
+                column_to $pcas $xc $y_pcas $k 1 [track_y $key]
+                track_at $key [column $pcas $xc $k]
+            }
+        }
+        incr i
+    }
+    set x_pend [expr {($i - 1) * $ppitch}]
+    rect nwell -3 [expr {$y_pcas - [edge $pcas 0 1] - 1.2}] \
+        [expr {$x_pend + $offset + 3}] [expr {$y_pmain + [edge $pmain 0 1] + 1.2}]
+
+    # NMOS row: MN3 and MN1 on NY, the PC follower MNF, then MN2 in its own well
+    place $mn3 $x_mn3 $y_n
+    gate_to $mn3 $x_mn3 $y_n -1 [track_y N.NY]
+    track_at N.NY $x_mn3
+    column_to_ring $mn3 $x_mn3 $y_n 0
+    column_to $mn3 $x_mn3 $y_n 0 1 [track_y A.VSS]
+    track_at A.VSS [column $mn3 $x_mn3 0]
+    column_to $mn3 $x_mn3 $y_n 1 1 [track_y A.PC]
+    track_at A.PC [column $mn3 $x_mn3 1]
+
+    place $mn1 $x_mn1 $y_n
+    gate_to $mn1 $x_mn1 $y_n -1 [track_y N.NY]
+    track_at N.NY $x_mn1
+    column_to_ring $mn1 $x_mn1 $y_n 0
+    column_to $mn1 $x_mn1 $y_n 0 1 [track_y A.VSS]
+    track_at A.VSS [column $mn1 $x_mn1 0]
+    column_to $mn1 $x_mn1 $y_n 1 1 [track_y A.NX]
+    track_at A.NX [column $mn1 $x_mn1 1]
+
+    place $mnf $x_mnf $y_n
+    gate_to $mnf $x_mnf $y_n -1 [track_y N.PG]
+    track_at N.PG $x_mnf
+    column_to $mnf $x_mnf $y_n 0 1 [track_y A.PC]
+    track_at A.PC [column $mnf $x_mnf 0]
+    column_to $mnf $x_mnf $y_n 1 1 [track_y A.VDD]
+    track_at A.VDD [column $mnf $x_mnf 1]
+
+    # MN2: its guard ring taps the isolated p-well, tied to the source NY
+    place $mn2 $x_mn2 $y_n
+    gate_to $mn2 $x_mn2 $y_n -1 [track_y N.NXG]
+    track_at N.NXG [column $mn2 $x_mn2 0]
+    track_at N.NXG [column $mn2 $x_mn2 $mn2_nf]
+    column_to_ring $mn2 $x_mn2 $y_n 0
+    column_to_ring $mn2 $x_mn2 $y_n $mn2_nf
+    for {set k 0} {$k <= $mn2_nf} {incr k} {
+        set key [expr {$k % 2 ? "A.PG" : "A.NY"}]
+        column_to $mn2 $x_mn2 $y_n $k 1 [track_y $key]
+        track_at $key [column $mn2 $x_mn2 $k]
+    }
+
+    # Deep n-well under MN2, its n-well ring tapped to VDD at the top right
+    box values [um $x_mn2] [um $y_n] [um $x_mn2] [um $y_n]
+    sky130::guard_ring $well_w $well_h [dict merge $sky130::ruleset [dict create \
+        sub_type space guard_sub_type nwell guard_sub_surround 0.63 \
+        plus_diff_type nsd plus_contact_type nsc]]
+    rect dnwell [expr {$x_mn2 - $well_w / 2.0 - 0.315}] [expr {$y_n - $well_h / 2.0 - 0.315}] \
+        [expr {$x_mn2 + $well_w / 2.0 + 0.315}] $dnwell_top
+    set xt [expr {$x_mn2 + $well_w / 2.0 - 1.2}]
+    set yt [expr {$y_n + $well_h / 2.0}]
+    rect viali [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
+    rect metal1 [expr {$xt - 0.145}] [expr {$yt - 0.115}] [expr {$xt + 0.145}] [expr {$yt + 0.115}]
+    vwire metal1 $xt $yt [track_y A.VDD]
+    via1 $xt [track_y A.VDD]
+    track_at A.VDD $xt
+
+    # R1: four segments in series between two dummies, turned to run along the row. The
+    # dummies' ends are tied on li to their own guard rings (VSS).
+    set end [expr {$r1_l / 2 + 1.0}]
+    set ring [expr {$r1_l / 2 + 2.7}]
+    for {set k 0} {$k < 6} {incr k} {
+        set y [expr {$y_r1 + $k * $rpitch}]
+        box values 0 0 0 0
+        getcell $r1 90 child 0 0 parent [um $x_r1] [um $y]
+        if {$k == 0 || $k == 5} {
+            foreach side {-1 1} {
+                rect locali [expr {$x_r1 + $side * $end}] [expr {$y - 0.2}] \
+                    [expr {$x_r1 + $side * $ring}] [expr {$y + 0.2}]
+            }
+        }
+    }
+    foreach {side k} {1 4 -1 3 1 2} {
+        vwire metal1 [expr {$x_r1 + $side * $end}] [expr {$y_r1 + $k * $rpitch}] \
+            [expr {$y_r1 + ($k - 1) * $rpitch}] 0.3
+    }
+    via1 [expr {$x_r1 - $end}] [track_y R.NY]
+    track_at R.NY [expr {$x_r1 - $end}]
+    via1 [expr {$x_r1 - $end}] [track_y R.VSS]
+    track_at R.VSS [expr {$x_r1 - $end}]
+
+    # CX over the NMOS row: bottom plate (met3) on VSS through a via2 clear of the MIM layer at
+    # its right edge, top plate (met4) out to the left on NX
+    set y_cx [expr {$y_n + 3}]
+    box values 0 0 0 0
+    getcell $cx child 0 0 parent [um $x_cx] [um $y_cx]
+    set xv [expr {$x_cx + $cx_w / 2.0}]
+    apply $via2 $xv [track_y A.VSS]
+    track_at A.VSS $xv
+    set xn [expr {$x_cx - $cx_w / 2.0 - 2.5}]
+    hwire metal4 [track_y A.NX] $xn [expr {$x_cx - $cx_w / 2.0}] 0.8
+    apply $via3 $xn [track_y A.NX]
+    apply $via2 $xn [track_y A.NX]
+    hwire metal3 [track_y A.NX] [expr {$xn - 0.4}] [expr {$xn + 0.4}] 0.8
+    track_at A.NX $xn
+
+    # Spines at the left end join each net's tracks
+    set x -6
+    foreach keys {{R.NY N.NY A.NY} {N.PG A.PG B.PG T.PG} {A.NX B.NX} {A.PC G.PC}
+                  {A.VDD B.VDD} {R.VSS A.VSS}} {
+        spine $x $keys
+        set x [expr {$x - 1.2}]
+    }
+    track_at N.NXG [expr {$x + 1.2}]
+
+    # Pins
+    foreach key {B.VDD A.VSS T.PG G.PC A.NX N.NXG N.NY} {
+        pin $key
+    }
+    draw_tracks
+    gds write trobi_core.gds
+}
+
+# ==============================================================================================
 # Blocks
 # ==============================================================================================
 
 draw_bank
+draw_core
 quit -noprompt

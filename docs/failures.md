@@ -87,3 +87,19 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   Cause: layout/trobi.tcl sized each met2 track over the x of the columns it recorded, and for gate
   tracks it recorded the source column, half a gate length left of the gate's via, so the rightmost
   via landed past the track's end. Fix: gate tracks record the gate's own x.
+- **Feed cascode through the NMOS rows after its widening to W=90 (`signoff run
+  signoff/trobi_bank.toml`: 57 DRC items, VDD shorted to VSS, PG, NG and NC through the substrate).**
+  Cause: MPFC was drawn as one finger 90 um tall, centred on the cascode row, so its diffusion and
+  n-well ran down across the NMOS units. Fix: five fingers of 18 um that fit the cascode row, their
+  sources joined to MPF's drain on a short met2 stub where the source tracks have ended.
+- **R1's dummies left open in the first core layout (`signoff run signoff/trobi_core.toml`, lvs: 3
+  resistors and four single-ended nets).** Cause: the li tie from each dummy's end to its guard ring
+  stopped 1 um short, because the ring lies l/2 + 2.73 um from the segment's centre. Fix: the tie
+  reaches l/2 + 2.7 um.
+- **Via2 of CX's bottom plate under the MIM layer (Magic capm.8/via2.4), and the met3 landing of
+  the top plate's NX via below minimum area (m3.6, 0.16 um2).** Fix: the VSS via2 sits on the bottom
+  plate's right edge, clear of capm, and the NX landing is 0.8 x 0.8 um.
+- **Core bench never started (`signoff sim signoff/trobi_core.toml core --schematic`, tt: 6 pA).**
+  A 2 uA bench current into NX drove NX above VDD, MN2 pulled PG down to NY and PC floated at VDD
+  with MN3 off, so both cascodes stayed shut. Fix: the bench copies the start-up's MS1 (lifts NX) and
+  MS2 (pulls PC down) with SU driven by a source, as trobi_startup does.
