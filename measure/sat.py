@@ -62,8 +62,8 @@ def subcircuits(path):
 
 
 def flatten(subs, name, prefix="", nets=None):
-    """Kit MOS devices of subcircuit `name`, each (path, model, {d g s: net}, w in um), with the
-    nets of the block's own level named as there and deeper ones named by their path."""
+    """Kit MOS devices of subcircuit `name`, each (instance path, model, {d g s: net}, w in um),
+    with the nets of the block's own level named as there and deeper ones named by their path."""
     ports, body = subs[name]
     nets = nets or {p: p for p in ports}
     devices = []
@@ -143,11 +143,11 @@ MIRRORS = (("core", "MP2", "MP1"), ("sources", "SRC1 main", "PGB main"),
            ("sinks", "SNK1 main", "NG main"))
 
 
-def deck(header, netlist, found, where):
+def deck(header, netlist, found):
     """The operating-point deck: confirmed running state, then one line a figure."""
     def at(role, param, k=0):
         path, model, _, _ = found[role][k]
-        return probe(f"{where[path]}.{path}", model, param)
+        return probe(path, model, param)
 
     lines = [
         "* Trobi saturation bench, written by measure/sat.py",
@@ -175,8 +175,7 @@ def deck(header, netlist, found, where):
     ]
     k = 0
     for role in HELD:
-        for path, model, _, _ in found[role]:
-            full = f"{where[path]}.{path}"
+        for full, model, _, _ in found[role]:
             lines += [f"let m{k} = 1e3*(abs({probe(full, model, 'vds')}) - "
                       f"abs({probe(full, model, 'vdsat')}))",
                       f'echo "sat_margin_mv = $&m{k}"',
@@ -205,9 +204,9 @@ def find(netlist):
     missing = [b for b in BLOCKS if b not in subs]
     if missing:
         raise SatError(f"{netlist}: no subcircuit {', '.join(missing)}")
-    core, bank = flatten(subs, "trobi_core"), flatten(subs, "trobi_bank")
-    where = {d[0]: BLOCKS["trobi_core"] for d in core} | {d[0]: BLOCKS["trobi_bank"] for d in bank}
-    return roles(core, bank), where
+    core = flatten(subs, "trobi_core", BLOCKS["trobi_core"] + ".")
+    bank = flatten(subs, "trobi_bank", BLOCKS["trobi_bank"] + ".")
+    return roles(core, bank)
 
 
 def main(argv=None):
@@ -216,17 +215,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.list:
-            found, where = find(args.list)
-            for role, devs in found.items():
-                print(f"{role}: " + " ".join(f"{where[d[0]]}.{d[0]}" for d in devs))
+            for role, devs in find(args.list).items():
+                print(f"{role}: " + " ".join(d[0] for d in devs))
             return 0
         env = {k: os.environ.get(f"SIGNOFF_{k.upper()}") for k in ("netlist", "header", "dir")}
         if not all(env.values()):
             raise SatError("run as a command bench: SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR")
-        found, where = find(env["netlist"])
+        found = find(env["netlist"])
         path = os.path.join(env["dir"], "sat.sp")
         with open(path, "w", encoding="utf-8") as f:
-            f.write(deck(env["header"], env["netlist"], found, where))
+            f.write(deck(env["header"], env["netlist"], found))
         run = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], capture_output=True,
                              text=True, check=False)
         with open(os.path.join(env["dir"], "sat.log"), "w", encoding="utf-8") as f:
