@@ -7,9 +7,12 @@
 *   C1 (MH/MHC, a sixteenth) drains into a consumer copy raised by one lvt VGS (MHO over MHD): it
 *      loses its current at a higher supply than the bank's feed or any output does;
 *   C3 (MU/MUC), C1's unstarved twin, drains into the comparator node CH.
-* 1. Rise complete, node CA and CB: replica against C2, 0.91 < I(MR)/I(C2) / 1.83 < 1.10, where
+* 1. Rise complete, node CA and CB: replica against C2, 0.83 < I(MR)/I(C2) / 1.83 < 1.19, where
 *    1.83 is the running ratio (1.80 to 1.86 over the five corners and tt at -40/125 C and
-*    1.62/1.98 V).
+*    1.62/1.98 V). The window is this wide for mismatch: the chain behind it (MP2 against MPF, MN1
+*    against the replica) alone has a sigma of 2.6 to 3.4 % of current, so a window of 0.91 to 1.10
+*    left one of 40 samples with the flag dead at ss_cold_rlow. The replica's steepness keeps the
+*    lead: at the low edge the core is still about 2.5 % short.
 *    During a rise NY is short of its final value and MR, steep in NY, is far below C2 (DR-7); with
 *    MP2 out of headroom NX falls and the same happens (DR-12).
 * 2. Headroom, node CH: C1 against C3; CH is low (window may open) while I(C1) > 0.85 I(C3).
@@ -20,9 +23,10 @@
 * showed that the outputs' shortfall below 1.2 V came from the bank's feed (sinks and sources
 * alike), so an unstarved canary followed the outputs within 1 % and its ratio to the replica stayed
 * inside the window from 0.96 V up; only a canary that needs more supply than the feed closes it.
-* Comparison: MR's current goes into the PMOS diode RP (5 units), C2's into the NMOS diode C2G (3
-* units), C1's into MHD. CA: one RP unit against one C2G unit; CB: one RP unit against 1.21 C2G
-* units; CH: C3 against 1.175 of MHD (XMNH).
+* Comparison: MR's current goes into the PMOS diode RP (3.5 units), C2's into the NMOS diode C2G
+* (4 units), C1's into MHD. CA: two RP units against 3.5 C2G units; CB: two RP units against 5 C2G
+* units; CH: C3 against 1.175 of MHD (XMNH). A half unit is two units in series, so that every ratio
+* is made of one device size and tracks over the corners.
 * Timer: while WO is high, MT1/MT2 (PGB, about I/8) charge CT; the detector MD, an nfet_01v8_lvt
 * at a sixteenth of MN1's current density, trips about 0.1 V below VGS1, so the delay is about
 * CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time (1 us at tt). The low density cancels R1's
@@ -39,14 +43,12 @@
 *   SU        start-up active (trobi_startup): high while the core is not running
 *   NY        core's VGS1 (MN1 gate);  PGB, PCB  bank's source-rail gate and cascode gate
 *   BGOOD     flag out, CMOS, drives a kit logic input
-* Currents at tt, running: MR 2.27 uA, C2 1.24, C1 and C3 0.65 each, CA and CB 0.45 each, detector
-* load 0.25; 5.98 uA in all (4.2 at ff_hot_rhigh to 8.0 at ss_cold_rlow), the timer's 1.25 uA
-* flowing only until CT is full (simulated, whole circuit).
-* Window margins from the branch currents, whole circuit, five corners and tt at -40/125 C and
-* 1.62/1.98 V (simulated): CA +8.2 to +11.8 %, CB +7.6 to +10.6 %, CH +13.7 % (ss_cold_rlow) to
-* +17.4 %. 20 fixed-seed mismatch samples each at ss_cold_rlow and ff_hot_rhigh: window open and
-* BGOOD high in all 40; 6 samples each of the 100 us ramp at ss_cold and ss_cold_rlow: flag 4.1 to
-* 5.8 us after the outputs are within 5 %.
+* Currents at tt, running: MR 2.27 uA, C2 1.24, C1 and C3 0.65 each, CA 1.30, CB 1.30, detector
+* load 0.25; the quiescent figure of the whole IP rose from 59.4 to 61.3 uA with the wider pairs
+* (`signoff sim signoff/trobi.toml dc --corner tt`).
+* Margins on the pairs themselves, mean over sigma of 40 fixed-seed samples
+* (`signoff sim signoff/trobi.toml flagmargin --corner C --samples 40`, five corners): CA 4.8
+* (ss_cold) to 8.1, CB 5.2 (ss_cold) to 7.7, CH 6.3 (ss_cold) to 9.4.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
 
 .subckt trobi_bgood VDD VSS PDI PDB SU NY PGB PCB BGOOD
@@ -61,17 +63,18 @@ XMR1  RP  NY  NR1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd
 XMR2  NR1 NY  NR2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR3  NR2 NY  NR3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR4  NR3 NY  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Replica load: PMOS diode of 5 units, 0.45 uA each, 16 um^2 a unit (sigma(dI/I) about 1.5 %); its
-* 80 um^2 in all settle RP in about 0.3 us after release (units of 80 um^2 took 1 us and delayed the
-* window). lvt, so that the replica keeps its current down to a supply of about 0.8 V: with
+* Replica load: PMOS diode of 3.5 units (the half unit is XMRD4 over XMRD5), 0.65 uA a unit,
+* W=3 L=12 (36 um^2, W/L as before at a higher density, for a lower gm/I). RP carries nine such
+* devices (324 um^2); units of 80 um^2 once took 1 us to settle RP and delayed the window.
+* lvt, so that the replica keeps its current down to a supply of about 0.8 V: with
 * pfet_01v8 (VSG near 1 V) the replica lost headroom on a 10 us ramp at ff_hot just as the canary
 * did, the ratio stayed near 1 and the window opened with the outputs 30 to 50 % low. The window's
 * mirror devices MPA/MPB are of the same kind.
-XMRD1 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD2 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD3 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD4 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD5 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD1 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRD2 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRD3 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRD4 RPH RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRD5 RP  RP  RPH VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * C2, unstarved canary: the bank's PMOS unit at an eighth of both widths (main W=7.5 L=12, cascode
 * W=5 L=1), 1.25 uA. An eighth rather than a quarter keeps the block near 6 uA with C1 and C3 added;
@@ -79,11 +82,14 @@ XMRD5 RP  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 p
 * quarter-scale canary's 0.89 to 0.93.
 XMC   CM  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=12 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMCC  C2G PCB CM  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* C2's load: NMOS diode of 3 units, 0.41 uA each; W*L = 20 um^2 a unit, sigma(dI/I) about 0.6 %.
-* No offset: C2's drain sits one diode VGS up, about where the consumers hold the outputs.
-XMCD1 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD2 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD3 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C2's load: NMOS diode of 4 units, 0.31 uA each, W=1 L=15. No offset: C2's drain sits one diode
+* VGS up, about where the consumers hold the outputs. Units of W=2 L=15 matched a little better but
+* put 420 um^2 on C2G, which then trailed C2 after the source kick and raised flag_us at
+* ff_hot_rhigh from 2.33 to 2.62 us (startup bench, 100 ns ramp).
+XMCD1 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD2 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD3 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD4 C2G C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * C1, headroom canary: the PMOS unit at a sixteenth of both widths, 0.65 uA at tt, to stay within
 * the current budget. Over 20 fixed-seed mismatch samples at ss_cold_rlow, 1.62 V, I(C1)/I(C3) stood
@@ -109,14 +115,24 @@ XMUC  CH  PCB UM  VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.7
 XMNH  CH  HG  VSS VSS sky130_fd_pr__nfet_01v8 w=2.35 l=8 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 
 * --- Window comparator (rise complete) ------------------------------------------------------------
-* Low side (CA): one RP unit against one C2G unit: high while I(MR)/I(C2) > 5/3 = 1.67, 0.91 of the
+* Low side (CA): two RP units against 3.5 C2G units (XMNA4 over XMNA5 is the half): high while
+* I(MR)/I(C2) > 1.53, 0.83 of the running 1.83.
+XMPA  CA  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPA2 CA  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA  CA  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA2 CA  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA3 CA  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA4 CA  C2G NAH VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA5 NAH C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* High side (CB): two RP units against 5 C2G units: low while the ratio is below 2.19, 1.19 of the
 * running 1.83.
-XMPA  CA  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA  CA  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* High side (CB): one RP unit against 1.21 C2G units (W 2.42): low while the ratio is below 2.02,
-* 1.10 of the running 1.83.
-XMPB  CB  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB  CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=10 nf=1 ad=0.7018 as=0.7018 pd=5.42 ps=5.42
+XMPB  CB  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPB2 CB  RP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB  CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB2 CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB3 CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB4 CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB5 CB  C2G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- Reset logic (static CMOS, nfet_01v8 and pfet_01v8 at L=0.5) ---------------------------------
 * No lvt in logic or clamps: a pfet_01v8_lvt W=0.42 L=0.5 leaks 85 nA off at ff_hot (pfet_01v8: 11
@@ -129,7 +145,7 @@ XG1N2 SUP PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XG2P  CL  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2N  CL  SUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Comparator reset and power-down clamps: CA to VSS, CB and CH to VDD (window closed). Each
-* overpowers a 0.45 or 0.65 uA comparator device by two orders of magnitude.
+* overpowers a 1.3 uA comparator side by well over an order of magnitude.
 XKA   CA  CL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKB   CB  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKH   CH  SUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

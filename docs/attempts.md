@@ -37,3 +37,22 @@ by its capacitors during the collapse, returns to only 0.92 V at ss_cold, so the
    powers an inverter of VDD whose output empties BGOOD while VDD is gone). brownout bench, all five
    corners: every row met (lead tt +0.72, ss_cold +1.08, ss_cold_rlow +0.80 us at the worst event).
    Met.
+
+## Flag comparator margins (project rows flag_margin_low, flag_margin_high, flag_margin_headroom)
+
+Failing case: at ss_cold_rlow, one of the 40 fixed-seed samples never raises BGOOD. Each attempt is
+judged by `signoff sim signoff/trobi.toml flagmargin --corner C --samples 40`, as mean over sigma
+of each pair's margin; 4.5 is wanted at every corner.
+
+0. As first built (window 0.91 to 1.10, pairs of one 16 um^2 PMOS unit and one 20 um^2 NMOS unit):
+   low side 2.04 at ss_cold_rlow (8.05 % over 3.94 %), 2.75 at tt; high side 3.74 at ff_hot_rhigh.
+   By the samples, the chain behind the pairs (MP2 against MPF 2.1 %, MN1 and replica 2.1 %, C2
+   against the PGB diode 0.7 %) has a sigma of 3.4 %, the pairs 2.2 %.
+1. Pairs of twice the current on W=3 L=12 PMOS and W=3 L=15 NMOS units, C2 as two W=15 L=12 devices
+   in series, comparator NMOS of widths 5.1 and 6.9 um: pair sigma 1.0 %, but the window's centre
+   spread by 11 % over the corners; high side 3.74 at ff_hot_rhigh, low side 4.32 at ss_cold_rlow.
+2. Every ratio in whole units of one size (half units as two in series), C2 as first built, window
+   0.83 to 1.19: every comparison 4.7 or more at all five corners, but flag_us 2.62 us at
+   ff_hot_rhigh (startup bench, 100 ns ramp) because of the C2G diode's 420 um^2.
+3. NMOS units of W=1 L=15: least mean/sigma 4.81 (low side, ss_cold), flag_us 2.33 us at
+   ff_hot_rhigh. Met.

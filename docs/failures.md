@@ -71,6 +71,22 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   returned to only 0.92 V and the core restarted late (settle 2.7 us at ss_cold). Fix: a latch on SU
   and a supply-loss discharge of BGOOD (docs/attempts.md).
 
+- **Flag never rose on one sample of 40 (startup bench, ss_cold_rlow, 40 fixed-seed samples).** Cause:
+  the window of 0.91 to 1.10 had 2.0 sigma of mismatch margin on its low side. The chain behind the
+  comparison (MP2 against MPF, MN1 against the replica) has a sigma of 3.4 % of current at
+  ss_cold_rlow, and the pairs added 2.2 %. The margins printed by the dc and mismatch benches came
+  from diode units, not from the pairs, and did not show it. Fix: a bench on the pairs themselves
+  (benches/flagmargin.sp), pairs of twice the current and area, and a window of 0.83 to 1.19. The
+  least mean/sigma is now 4.8 (flagmargin bench, ss_cold, 40 samples).
+- **Window thresholds that moved with the corner (flagmargin bench, tt, ss_cold_rlow, ff_hot_rhigh).**
+  Comparator devices of widths 5.1 and 6.9 um against diode units of 3 um spread the window's centre by
+  11 % over the corners (4 % before). Cause: the continuous models scale the corner shift of Vth
+  with W and L. Fix: every ratio is made of whole units of one size, a half unit being two units in
+  series.
+- **Flag late after a wider C2 diode (startup bench, ff_hot_rhigh, 100 ns ramp: flag_us 2.62 us).**
+  Cause: 420 um^2 of NMOS gate on C2G at 0.84 uA trailed C2 as the source kick decayed, and CA
+  opened at 1.57 us. Fix: NMOS units of W=1 L=15 (210 um^2 on C2G), flag_us 2.33 us.
+
 ## Benches and measurement
 - **Ammeters read 1.4 % off with every node settled (pdrelease bench, ff_hot_rhigh, 1 ns step).**
   Cause: trapezoidal integration rang on the consumers' large diode nodes. Fix: Gear integration for
