@@ -11,8 +11,8 @@ Iref pg  0 dc 10u
 Ipc  pc  0 dc 2.5u
 
 * --- core copy: mirror diode with its cascode, and the PC follower
-XMP1  np1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP1C pg  pc np1 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMP1  np1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1C pg  pc np1 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=8 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMNF  vdd pg pc 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --- DUT

@@ -18,8 +18,8 @@ XMS2  pc  su 0  0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58
 XMS3  su  ny 0  0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- load: the bank's feed into a diode
-XMPF  npf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPFC nfd pc npf vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMPF  npf pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPFC nfd pc npf vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=8 ad=26.1 as=26.1 pd=180.58 ps=180.58
 Vm_core nfd nd 0
 XMND  nd nd 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=13.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
 

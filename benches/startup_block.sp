@@ -16,7 +16,7 @@ I1   vdd ny  dc 10u
 XMN1 ny  ny  0   0   sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Eny  nyc 0   ny  0   1
 I2   vdd nx  dc 10u
-XMN2 nx  nx  nyc nyc sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMN2 nx  nx  nyc nyc sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * --- bank copy: NG diode unit, PC and PCB from PMOS diodes
 I3   vdd ng  dc 5u

@@ -66,8 +66,8 @@ XC  D  PCB PX VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.
 
 * Feed: copies of the core's MP1 (lvt) and MP1C (standard VT, which is off with PC clamped to VDD
 * in power-down); MPF is the only bank device on PG; pushes the core current into NC.
-XMPF  NPF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPFC NC  PC NPF VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMPF  NPF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPFC NC  PC NPF VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=8 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * NC generator: two segments of R1's width (w=1 l=52 each, 104 squares against R1's 168), so that
 * the drop, VGS1*RNC/R1 = 0.34 V, tracks the core; it sets the NMOS mains' VDS above VDS,sat

@@ -26,7 +26,7 @@ XMN1 NX NY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20
 
 * Follower. Wide (weak inversion) and in its own p-well with the body on NY, so VGS2 stays near
 * 0.45 V with no body effect and the output-side stack NX = VGS1 + VGS2 fits at 1.62 V.
-XMN2 PG NXG NY NY sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMN2 PG NXG NY NY sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * R1 = VGS1/10 uA, res_high_po 1 um wide in four equal segments between two dummies (dummies
 * are drawn in layout only and tied to VSS; they carry no current).
@@ -39,13 +39,13 @@ XR1D NR3 VSS VSS sky130_fd_pr__res_high_po w=1 l=42
 * enough for the diode-side stack at ss_cold, high enough that the low-voltage cascode keeps a window
 * at ff_hot (at W/L = 40, VSG fell to 0.29 V there and left MP1C no room). Its mismatch moves every
 * output alike, never a ratio.
-XMP1  NP1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1  NP1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2  NP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Cascodes of standard VT: in power-down an lvt pair leaked 115 nA from VDD into NX's clamp at
 * ff_hot (2 nA/um); pfet_01v8 leaks 11 pA for the same W. Their higher VSG (1.0 V at tt) only
 * lowers PC, which costs no headroom.
-XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMP1C PG  PC NP1 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=8 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=8 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * Cascode bias: PC follows PG one NMOS VGS down. MNF is a follower from PG, loaded by MN3 (a
 * quarter of MN1 on NY, about 2.5 uA). VSD(MP1) = VSG(MP1) + VGS(MNF) - VSG(MP1C) then stays
@@ -53,7 +53,7 @@ XMP2C NX  PC NP2 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=
 * never starve the mirror: a PC made by a PMOS diode on MN3 alone floated up with VDD while NY
 * was low, and the core stuck at 2 uA with NX at the rail after a 100 us ramp at ff_hot.
 XMNF VDD PG PC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN3 PC NY VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Compensation: kit MIM capacitor from NX to VSS makes NX the dominant pole (about 2 pF).
 XCX NX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -185,8 +185,8 @@ proc draw_bank {} {
     set ncas_w  8;     set ncas_l  2
     set pmain_w 30;    set pmain_l 12
     set pcas_w  20;    set pcas_l  1
-    set feed_w  40;    set feed_l  2
-    set feedc_w 90;    set feedc_l 0.5;  set feedc_nf 5
+    set feed_w  40;    set feed_l  2;    set feed_nf  4
+    set feedc_w 90;    set feedc_l 0.5;  set feedc_nf 8
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
     set sw_w    0.42;  set sw_l    0.5
@@ -202,8 +202,8 @@ proc draw_bank {} {
     set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
     set pmain [device sky130_fd_pr__pfet_01v8_lvt $pmain_w $pmain_l]
     set pcas  [device sky130_fd_pr__pfet_01v8_lvt $pcas_w $pcas_l]
-    set feed  [device sky130_fd_pr__pfet_01v8_lvt $feed_w $feed_l]
-    set feedc [device sky130_fd_pr__pfet_01v8 [expr {$feedc_w / $feedc_nf}] $feedc_l $feedc_nf]
+    set feed  [device sky130_fd_pr__pfet_01v8_lvt [expr {$feed_w / double($feed_nf)}] $feed_l $feed_nf]
+    set feedc [device sky130_fd_pr__pfet_01v8 [expr {$feedc_w / double($feedc_nf)}] $feedc_l $feedc_nf]
     set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
     set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
@@ -237,9 +237,9 @@ proc draw_bank {} {
     }
     track B.VDD VDD [expr {$y + 0.6}] 2.0
     set y_pmain [expr {$y + 1.6 + $pmain_w / 2 + 1.0}]
-    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / 2}]
+    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / $feed_nf / 2}]
     track T.PGB PGB [expr {$y_pmain + $pmain_w / 2 + 1.85}]
-    track T.PG  PG  [expr {$y_feed + $feed_w / 2 + 1.85}]
+    track T.PG  PG  [expr {$y_feed + $feed_w / $feed_nf / 2 + 1.85}]
 
     # NMOS rows: mains on VSS, gate down to NG; cascode over each main's drain column
     set x0 0
@@ -319,18 +319,21 @@ proc draw_bank {} {
 
     # Feed MPF/MPFC, then MPB, right of the PMOS units. MPFC is drawn in fingers to fit the cascode
     # row; its sources meet MPF's drain on a met2 stub where the source tracks have already ended.
-    set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_l / 2 + 4}]
+    set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_nf * ($feed_l + 0.29) / 2 + 4}]
     set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
     place $feed $x $y_feed
     place $feedc $xc $y_pcas
     track F.NPF NPF [track_y B.SRC2]
     gate_to $feed $x $y_feed 1 [track_y T.PG]
-    track_at T.PG $x
+    for {set k 0} {$k < $feed_nf} {incr k} {
+        track_at T.PG [expr {[column $feed $x $k] + ($feed_l + 0.29) / 2}]
+    }
     column_to_ring $feed $x $y_feed 0
-    column_to $feed $x $y_feed 0 -1 [track_y B.VDD]
-    track_at B.VDD [column $feed $x 0]
-    column_to $feed $x $y_feed 1 -1 [track_y F.NPF]
-    track_at F.NPF [column $feed $x 1]
+    for {set k 0} {$k <= $feed_nf} {incr k} {
+        set key [expr {$k % 2 ? "F.NPF" : "B.VDD"}]
+        column_to $feed $x $y_feed $k -1 [track_y $key]
+        track_at $key [column $feed $x $k]
+    }
     gate_to $feedc $xc $y_pcas -1 [track_y G.PC]
     track_at G.PC [column $feedc $xc 0]
     track_at G.PC [column $feedc $xc $feedc_nf]
@@ -352,7 +355,7 @@ proc draw_bank {} {
 
     # One n-well over every PMOS device
     rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
-        [expr {$xp_last + 1}] [expr {$y_feed + $feed_w / 2 + 1.2}]
+        [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / $feed_nf / 2) + 1.2}]
 
     # Power-down pull-downs of the source units' inner nodes, left of the n-well
     set x [expr {$xp0 - 12}]
@@ -612,7 +615,7 @@ proc draw_core {} {
     set mpc_w   90;    set mpc_l   0.5;  set mpc_nf   2
     set mn1_w   10;    set mn1_l   2
     set mn2_w   40;    set mn2_l   1;    set mn2_nf   4
-    set mn3_w   12;    set mn3_l   2
+    set mn3_w   10;    set mn3_l   2
     set mnf_w   4;     set mnf_l   2
     set r1_w    1;     set r1_l    42
     set cx_w    30;    set cx_l    30
