@@ -29,7 +29,7 @@
 * is made of one device size and tracks over the corners.
 * Timer: while WO is high, MT1/MT2 (PGB, about I/8) charge CT; the detector MD, an nfet_01v8_lvt
 * at a sixteenth of MN1's current density, trips about 0.1 V below VGS1, so the delay is about
-* CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time (1 us at tt). The low density cancels R1's
+* CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time (about 0.75 us at tt). The low density cancels R1's
 * temperature coefficient: the trip falls further below VGS1 when hot.
 * Reset: SU or PDI pulls CA low and CB, CH high (closes the window), which discharges CT and holds
 * DET high; BGOOD = NOR(SU, RST, DET) also takes SU directly, and the SU-gated PMOS sits at the top
@@ -172,8 +172,8 @@ XG5N  RST WO  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 * RST is high.
 XMT1  T1  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMT2  CT  PGB T1  VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* Ct: kit MIM, about 2.7 pF, sized for 1.0 us at tt (simulated). Drawn over the devices.
-XCT   CT  VSS sky130_fd_pr__cap_mim_m3_1 w=36.5 l=37
+* Ct: kit MIM, about 2.0 pF, for about 0.75 us at tt and 0.85 us at ff_hot_rhigh.
+XCT   CT  VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=32
 * Discharge while RST is high: sinks the 1.25 uA with VGS = VDD and empties CT in tens of ns.
 XMTR  CT  RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Detector: nfet_01v8_lvt at MN1's length, W/L = 2 against its load of I/40 (a twentieth-width PMOS
