@@ -56,3 +56,19 @@ of each pair's margin; 4.5 is wanted at every corner.
    ff_hot_rhigh (startup bench, 100 ns ramp) because of the C2G diode's 420 um^2.
 3. NMOS units of W=1 L=15: least mean/sigma 4.81 (low side, ss_cold), flag_us 2.33 us at
    ff_hot_rhigh. Met.
+
+## sat_margin (project row: mains and output-side cascodes of core and bank at least 50 mV above VDS,sat)
+
+Failing case: at ff, 125 C, 1.62 V MP1 and MP2 sat 15 to 22 mV inside triode; at ss_cold_rlow MN3
+was 4 mV short. Each attempt is judged by `signoff sim signoff/trobi.toml sat --corner C` (dc bench
+before the sat bench existed), at ff_hot and ff_hot_rhigh with vdd = 1.62 and at ss_cold_rlow.
+
+1. MP1C, MP2C and MPFC from W=20 to W=80: MP1 +56 mV at ff_hot, 1.62 V; MN3 -3.5 mV at ss_cold_rlow.
+2. MN3 of standard VT: W=40 L=2 raised MNF's current and left MP2C at 15 mV at ss_cold_rlow; W=10
+   gave MN3 +66 and MP2C +59 mV there but MP1 +49.8 mV at ff_hot, 1.62 V.
+3. MN3 W=12 with cascodes of W=100 (MP2C +49.5 mV at ss_cold_rlow), then of W=90: least margin
+   51.6 mV (MP2C, ss_cold_rlow), 62.6 mV at ff_hot_rhigh, 1.62 V (schematic). Met on the schematic.
+4. On the extracted core and bank the cascodes lost 7 to 12 mV (MPFC 43.3 mV at ss_cold_rlow),
+   because the schematic did not carry the drawn fingers. With nf in the schematic and the feed drawn
+   in the core's fingers, MP2C was 46.4 mV; MN3 W=10 then gives 52.0 mV at ss_cold_rlow and 59.4 mV
+   at ff_hot_rhigh, 1.62 V, schematic and extracted alike. Met.

@@ -14,6 +14,19 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   ff_hot) and the follower's VGS set so that both MP1 and MP1C keep positive margins at all corners.
 - **Cascodes leaked in power-down (scratch deck, ff_hot).** An lvt pair MP2/MP2C leaked 115 nA from VDD
   into NX's clamp. Fix: cascodes of standard VT (11 pA for the same width).
+- **MP1 and MP2 in triode at ff, 125 C, 1.62 V (dc bench, ff_hot at vdd = 1.62: MP1 22 mV below
+  VDS,sat).** Cause: VSD(MP1) = VSG(MP1) + VGS(MNF) - VSG(MP1C), and every term is smallest there.
+  Fix: MP1C, MP2C and MPFC widened from W=20 to W=90, which lowers VSG(MP1C) by about 75 mV (MP1 at
+  +59 mV, sat bench, ff_hot_rhigh at vdd = 1.62).
+- **MN3 at the edge of saturation at ss_cold_rlow (sat bench: -3.5 mV with W=90 cascodes).** Cause:
+  PC = VDD - VSG(MP1) - VGS(MNF) is 0.09 V there. An lvt MNF would lift PC but would take MP1's
+  margin at ff_hot with it. Fix: MN3 of standard VT (W=10 L=2) on NY, which runs MNF at a lower
+  current when cold and lifts PC to about 0.16 V (MN3 at +59 mV, MP2C at +52 mV).
+- **Cascode margins 7 to 12 mV lower on the extracted core and bank than on the schematic (sat bench,
+  ss_cold_rlow at vdd = 1.62: MPFC 43 mV).** Cause: the layout draws MP1/MP2 as fingers of W=10 and
+  the cascodes as fingers of W=11.25 or 18, while the schematic wrote them as single devices, and the
+  kit's models bin by finger width. Fix: nf on every fingered device of the schematic (MP1, MP2, MPF
+  nf=4; MP1C, MP2C, MPFC nf=8; MN2 nf=4), and MPF and MPFC drawn in the core mirror's own fingers.
 
 ## Start-up
 - **Start-up branch over its limit while running (dc bench, ff_hot: 136 nA).** Cause: the lvt precharge
@@ -29,6 +42,18 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **PGB over-kicked (pdrelease bench, ss_cold).** Cause: MK2 pulled PGB to VSS while PCB stayed high,
   so the PGB diode's cascode was nearly off and PGB stayed at VSS for 0.3 us after the kick. Fix: MK3
   pulls PCB down with PGB.
+
+- **No DC pull-up on SU.** The stack's device lines had their pins in the wrong order (the kit's MOS
+  pins are d g s b), so each device hung from its node to VSS. With the core's nodes forced off, the
+  supply present and PD low, the circuit stayed at zero current at every corner; running, the branch
+  drew 175 to 352 nA settled at the hot corners, which a 5 us transient read as 16 nA. Fix: a series
+  stack from VDD to SB with its gates on NX, full drive with the core off and 0.01 to 29 nA running
+  (dc bench, confirmed operating point, startup_branch grid); the dcstart bench starts the core from
+  that off state at every corner.
+- **Sources at 15 times their final after a 100 ns ramp (startup bench, tt: overshoot 1428 %).**
+  Cause: MK2 pulled PGB to VSS while SU was high. A weak MK2 (W=0.42, L=8 or 16) no longer sped the
+  start. Fix: MK2 removed; overshoot at most 24 % (pdrelease bench, ff_hot_rhigh, 0.1 us pulse) and
+  settling at most 1.46 us (ff_hot_rhigh).
 
 ## Power-down
 - **Input buffer leaked 0.83 uA in power-down (scratch deck, ff_hot).** Cause: lvt PMOS in the Schmitt
@@ -87,6 +112,13 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   Cause: 420 um^2 of NMOS gate on C2G at 0.84 uA trailed C2 as the source kick decayed, and CA
   opened at 1.57 us. Fix: NMOS units of W=1 L=15 (210 um^2 on C2G), flag_us 2.33 us.
 
+- **Flag 2.84 us after the supply in the worst of 40 samples at ff_hot_rhigh (startup bench, 100 ns
+  ramp), 2.77 us after release at the nominal corner.** Cause: without the PGB kick the source rail
+  settles on the feed's current alone, and the window opens about 1.6 us after release there, before a
+  timer of about 1.1 us (R1 and Ct both high, 125 C). Fix: Ct from 2.7 to 2.0 pF, flag 2.47 us after
+  release at ff_hot_rhigh; the least lead is then 0.48 us (brownout bench, dip to 1.0 V,
+  ss_cold_rlow).
+
 ## Benches and measurement
 - **Ammeters read 1.4 % off with every node settled (pdrelease bench, ff_hot_rhigh, 1 ns step).**
   Cause: trapezoidal integration rang on the consumers' large diode nodes. Fix: Gear integration for
@@ -96,6 +128,11 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   also let 3 of 40 bank mismatch samples settle in the off state until it was updated.
 - **final.raw refused as garbled** when a deck's save list began with a vector also written to
   final.raw (ngspice writes it twice). The decks save v(vddi) first.
+
+- **Core devices probed at bank paths (sat bench on the extracted blocks).** The first device finder
+  keyed each device by its name in its block, and extracted core and bank both name devices X0, X1
+  and on, so core devices were probed inside the bank. Fix: each device is keyed by its full instance
+  path.
 
 ## Layout
 - **Two PMOS gates floating in the first bank layout (`signoff run signoff/trobi_bank.toml --only
@@ -119,3 +156,5 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   A 2 uA bench current into NX drove NX above VDD, MN2 pulled PG down to NY and PC floated at VDD
   with MN3 off, so both cascodes stayed shut. Fix: the bench copies the start-up's MS1 (lifts NX) and
   MS2 (pulls PC down) with SU driven by a source, as trobi_startup does.
+- **MPFC 88 um wide instead of 90 (`signoff run signoff/trobi_bank.toml`, lvs).** Cause: Tcl's
+  integer division of 90 by 8 fingers. Fix: the finger width is computed in floating point.
