@@ -4,13 +4,15 @@
 #   make layout the drawn blocks into build/layout (Magic, layout/trobi.tcl) and their PNGs in doc/
 #   make test   the measurement tests, then `signoff run` on each configuration in signoff/, then the
 #               pending list; fails on SIGNOFF FAIL or ERROR
+#   make sweeps long fixed-seed mismatch sweeps outside CI, one bench and corner at a time; their row
+#               lines are recorded in doc/sweeps/
 # run and test install the pinned Python packages first (requirements.txt).
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test pytest signoff layout
+.PHONY: run test pytest signoff layout sweeps
 
 build/.deps: requirements.txt
 	@mkdir -p build
@@ -44,3 +46,17 @@ signoff: build/.deps layout
 
 test: pytest
 	@$(MAKE) --no-print-directory signoff
+
+# Longer mismatch sweeps than CI's 40 samples: the flag's comparator margins and the 100 ns start.
+sweeps: build/.deps layout
+	@mkdir -p doc/sweeps
+	for c in tt ss_cold ff_hot ss_cold_rlow ff_hot_rhigh; do \
+	  run="signoff sim signoff/trobi.toml flagmargin --corner $$c --samples 300"; \
+	  { echo "# $$run ($$(date -u +%F))"; $$run 2>&1 | grep '^row flag_margin'; } \
+	    > doc/sweeps/flagmargin_$$c.txt || exit 1; \
+	done
+	for c in ss_cold_rlow ff_hot_rhigh; do \
+	  run="signoff sim signoff/trobi.toml startup --corner $$c --samples 200 --at tramp=1e-7 --at tmax=1e-9"; \
+	  { echo "# $$run ($$(date -u +%F))"; $$run 2>&1 | grep '^row startup_.*_mismatch'; } \
+	    > doc/sweeps/startup_$$c.txt || exit 1; \
+	done
