@@ -353,3 +353,31 @@ first one is the architecture's own and went to the review of section 2 (R5-1); 
   the same nf, because the kit's models bin by finger width.
 - The flag's window is 0.83 to 1.19 of the running ratio, wider than the 0.87 to 1.13 of R4-1, and
   its timer capacitor is 2.0 pF.
+
+6. Planted faults
+=================
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it
+is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Fault
+     - Slip
+     - Must fail
+   * - no_startup, no_startup_fine, no_startup_release
+     - MS1 and MS2 removed from ip/trobi_startup.spice and from draw_startup alike
+       (tests/faults/no_startup.patch); LVS of the copy still matches
+     - startup_settle_100n, startup_settle_100n_fine, pdrelease_settle_fine (signoff/trobi.toml)
+   * - bank_swap
+     - SNK3's second unit drawn onto SNK2 in layout/trobi.tcl (tests/faults/bank_swap.patch)
+     - LVS of trobi_bank (signoff/trobi_bank.toml)
+   * - model
+     - not built yet: a wiring slip that block runs cannot see
+     - model_agreement (signoff/pending)
+   * - logic
+     - none: the IP has no synthesised logic (its power-down buffer and flag gates are transistor
+       circuits inside the analog blocks), so there is nothing to plant in
+     - none
