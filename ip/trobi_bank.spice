@@ -1,48 +1,14 @@
-* trobi_bank: cascode mirror bank, four 10 uA sinks and two 10 uA sources from the core's PG/PC.
-*
-* One PMOS feed (MPF/MPFC, copies of the core's MP1/MP1C on PG/PC) pushes the core current into
-* the NMOS low-voltage cascode diode NG/NC. NG/NC drive the four sinks SNK1..4 and four NMOS feed
-* units that pull 20 uA out of the PMOS low-voltage cascode diode PGB/PCB, which drives the two
-* sources SRC1..2 (and, outside this block, the flag's canaries).
-*
-* Cascode gates come from currents the bank already has, with no extra device on PG:
-*   NC  = NG + I(feed)*RNC: the feed current passes through RNC (res_high_po, 0.62 of R1) between
-*         the cascode gate NC and the diode's drain NG, so NC - NG = VGS1*RNC/R1, about 0.34 V.
-*   PCB = a pfet_01v8_lvt diode MPB, fed 1.25 uA by a quarter-width NMOS main on NG (MNB).
-* Neither has a zero-current state of its own: RNC carries whatever the feed pushes, and MPB
-* conducts whatever MNB pulls, so the bank comes up from NG = NC = 0, PGB = PCB = VDD once PG/PC
-* are live (the start-up's kicks on NG, PGB and PCB only speed it up).
-* Power-down clamps (trobi_pd): NG, NC to VSS; PG, PC, PGB, PCB to VDD. Then MPF and MPFC are
-* off, every NMOS main is off (NG at VSS), every PMOS main and MPB are off (PGB, PCB at VDD): no conducting
-* path from VDD to VSS (only the off devices' subthreshold leakage, figures below); each sink is an
-* off main device under its cascode, and each source unit's inner node PX is pulled to VSS (PDI),
-* so that its main's leakage goes to VSS and not to the output.
-*
-* Ports: VDD VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 (PDI: buffered power-down)
-*
-* Unit cells (held stable: the flag's canary copies the PMOS unit):
-*   NMOS unit trobi_bank_nu, 5 uA: main nfet_01v8 W=13.5 L=13.5 (182 um^2, overdrive about 0.2 V
-*     at tt, gm/I about 9.6/V, sigma(dI/I) about 0.24 %); cascode nfet_01v8 W=8 L=2.
-*   PMOS unit trobi_bank_pu, 5 uA: main pfet_01v8_lvt W=30 L=12 (360 um^2, overdrive about
-*     0.3 V at tt, sigma(dI/I) about 0.37 %); cascode pfet_01v8_lvt W=20 L=1.
-*   A 10 uA output is two units. The flag's canaries (trobi_bgood) are this PMOS unit with both
-*   widths scaled down at the same lengths.
-* Unit count: NG diode 2, each sink 2, NMOS feed into PGB 4 (20 uA), PGB diode 4 (20 uA),
-* each source 2. Layout: each array is common-centroid with a dummy unit at each end; the dummies
-* are drawn in layout only (gates tied off) and do not appear here.
-* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) for one finger (kit default diffusion).
-*
-* Schematic runs so far (block with trobi_core and the consumer loads, five corners): outputs
-* within 0.1 % of MN1/MP2's current and within 2 % of MP1's at every corner; bank current 31.1 uA
-* at tt besides the outputs; worst ratio sigma 0.40 % (40 fixed-seed samples, tt); NMOS and PMOS
-* mains 0.10 V or more above VDS,sat at every corner; power-down at ff_hot (PG, PC, PGB, PCB at
-* VDD; NG, NC at VSS): 24 nA from VDD, sinks 0.4 nA each; each source leaked 11.7 nA at ff_hot
-* (lvt units at VSG = 0) until the PX pull-downs were added (0.07 nA each in the whole IP's pd bench,
-* ff_hot). After an ideal PG step the sources settle to 1 % in 0.62 us at ff_hot and 0.76 us at
-* ff_hot_rhigh. The whole IP's figures are in the sign-off run (README).
-* Extracted block alone (benches/bank.sp, `signoff run signoff/trobi_bank.toml`): every output within
-* -0.03 % (ss_cold) to +0.63 % (ff_hot) of the 10 uA feed; DRC clean, LVS matched. MPFC is drawn
-* as five fingers of 18 um to fit the cascode row.
+* ------------------------------------------------------------------------------------------------
+* trobi_bank: cascode mirror bank, four sinks and two sources
+* ------------------------------------------------------------------------------------------------
+* The feed MPF/MPFC (copies of MP1/MP1C) pushes the core current through RNC into the NMOS diode
+* NG/NC, which drives the sinks and four NMOS feed units; those pull 20 uA from the PMOS diode PGB/PCB,
+* which drives the sources and the flag's canaries. NC = NG + I*RNC (0.62 R1, about 0.34 V); PCB is
+* the diode MPB on a quarter-width NMOS main. Neither has a zero-current state of its own, so the bank
+* comes up with PG and PC. In power-down PG, PC, PGB, PCB are clamped to VDD and NG, NC to VSS, and
+* each source unit's inner node is pulled to VSS so that its main's leakage does not reach the output.
+* Units are repeated instances, never m=; the layout puts each array in a common-centroid row with a
+* dummy at each end. Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29), one finger.
 
 * NMOS unit: main on NG under its cascode on NC. Ports: drain, cascode gate, gate, source.
 .subckt trobi_bank_nu D NC NG VSS
