@@ -170,9 +170,9 @@ The table holds every finding in the order it was raised.
        against the replica, C2 against the PGB diode) carries 3.4 % at ss_cold_rlow.
      - high
      - Window widened to 0.83 to 1.19, wider than the 0.87 to 1.13 first proposed, because of the
-       chain's 3.4 %; the replica's steepness keeps the lead (the core is about 2.5 % short at the
-       low edge).
-     - the rows of R3-2 and the lead rows.
+       chain's 3.4 %; the replica's steepness still holds the flag back until the outputs are
+       final (the core is about 2.5 % short at the low edge).
+     - the rows of R3-2 and the flag_lead rows.
    * - R4-2
      - A cascoded diode cannot keep 50 mV on both devices at ff, 125 C.
      - medium
