@@ -722,31 +722,19 @@ proc draw_core {} {
         [expr {$x_pend + $offset + 3}] [expr {$y_pmain + [edge $pmain 0 1] + 1.2}]
 
     # NMOS row: MN3 and MN1 on NY, the PC follower MNF, then MN2 in its own well
-    place $mn3 $x_mn3 $y_n
-    gate_to $mn3 $x_mn3 $y_n -1 [track_y N.NY]
-    track_at N.NY $x_mn3
-    column_to_ring $mn3 $x_mn3 $y_n 0
-    column_to $mn3 $x_mn3 $y_n 0 1 [track_y A.VSS]
-    track_at A.VSS [column $mn3 $x_mn3 0]
-    column_to $mn3 $x_mn3 $y_n 1 1 [track_y A.PC]
-    track_at A.PC [column $mn3 $x_mn3 1]
-
-    place $mn1 $x_mn1 $y_n
-    gate_to $mn1 $x_mn1 $y_n -1 [track_y N.NY]
-    track_at N.NY $x_mn1
-    column_to_ring $mn1 $x_mn1 $y_n 0
-    column_to $mn1 $x_mn1 $y_n 0 1 [track_y A.VSS]
-    track_at A.VSS [column $mn1 $x_mn1 0]
-    column_to $mn1 $x_mn1 $y_n 1 1 [track_y A.NX]
-    track_at A.NX [column $mn1 $x_mn1 1]
-
-    place $mnf $x_mnf $y_n
-    gate_to $mnf $x_mnf $y_n -1 [track_y N.PG]
-    track_at N.PG $x_mnf
-    column_to $mnf $x_mnf $y_n 0 1 [track_y A.PC]
-    track_at A.PC [column $mnf $x_mnf 0]
-    column_to $mnf $x_mnf $y_n 1 1 [track_y A.VDD]
-    track_at A.VDD [column $mnf $x_mnf 1]
+    foreach {dev x gate source drain ring} [list \
+            $mn3 $x_mn3 N.NY A.VSS A.PC  1 \
+            $mn1 $x_mn1 N.NY A.VSS A.NX  1 \
+            $mnf $x_mnf N.PG A.PC  A.VDD 0] {
+        place $dev $x $y_n
+        gate_to $dev $x $y_n -1 [track_y $gate]
+        track_at $gate $x
+        if {$ring} {column_to_ring $dev $x $y_n 0}
+        column_to $dev $x $y_n 0 1 [track_y $source]
+        track_at $source [column $dev $x 0]
+        column_to $dev $x $y_n 1 1 [track_y $drain]
+        track_at $drain [column $dev $x 1]
+    }
 
     # MN2: its guard ring taps the isolated p-well, tied to the source NY
     place $mn2 $x_mn2 $y_n
