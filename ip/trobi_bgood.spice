@@ -167,11 +167,12 @@ XG5P  RST WO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2
 XG5N  RST WO  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- Timer ----------------------------------------------------------------------------------------
-* Charge current: two quarter-scale canary mains (W=15 L=12) in series on PGB, about I/8 (1.25 uA at
-* tt); same W and L bins as the bank unit, so the ratio holds over corners. It flows into MTR while
-* RST is high.
-XMT1  T1  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMT2  CT  PGB T1  VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Charge current: two small PMOS in series on PGB, about I/8; it flows into MTR while RST is high.
+* Small gate area on purpose: two W=15 L=12 devices ran out of headroom as CT neared VDD after the
+* flag, and the change of their 3 pF of gate charge pulled PGB by 1 mV and the sources 1.1 % low
+* for about 2 us (dc bench, tt, 125 C, 1.62 V); W=3.75 L=3 has a sixteenth of that area.
+XMT1  T1  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMT2  CT  PGB T1  VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 * Ct: kit MIM, about 2.0 pF, for about 0.75 us at tt and 0.85 us at ff_hot_rhigh.
 XCT   CT  VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=32
 * Discharge while RST is high: sinks the 1.25 uA with VGS = VDD and empties CT in tens of ns.
