@@ -72,3 +72,23 @@ before the sat bench existed), at ff_hot and ff_hot_rhigh with vdd = 1.62 and at
    because the schematic did not carry the drawn fingers. With nf in the schematic and the feed drawn
    in the core's fingers, MP2C was 46.4 mV; MN3 W=10 then gives 52.0 mV at ss_cold_rlow and 59.4 mV
    at ff_hot_rhigh, 1.62 V, schematic and extracted alike. Met.
+
+## Gate of the start-up stack (startup_settle rows, dcstart rows, startup_branch)
+
+Failing case: with the stack's gates on NX, the reference operating point of the startup bench took a
+2.4 uA solution (NX at VDD, PG pulled to NY, PC floating at 0.6 V, stack off) in 3 of 40 samples at
+ss_cold, schematic. Each attempt is judged by `signoff sim signoff/trobi.toml startup --corner C
+--samples 40 --at tramp=1e-7 --at tmax=1e-9` and the dc and dcstart benches.
+
+1. Gates on NY (low in that solution, so the stack would lift SU): the solution is gone, and the
+   branch draws 5 to 62 nA; but the stack's 0.85 pF of gate couples its slowly settling channel into
+   NY, and every output creeps by about 1 % over microseconds: settle 2.49 us at ss_cold and 2.96 us
+   at ff_hot_rhigh, over the 2 us limit.
+2. Gates on VSS, 24 and then 36 devices: 80 and 54 nA at ff, -40 C, 1.98 V; with 36, SU takes about
+   3 us to reach the latch from the DC start, and with SU low and the core dead the flag's comparators
+   see no current: BGOOD rose before the outputs (dcstart, ff_hot_rhigh, lead -3.8 us) and the
+   settling took 10.4 us at ss_cold.
+3. Gates on NX kept (0.01 to 18 nA at tt, at most 29 nA over the grid; no coupling into the
+   reference, because NX sits inside the loop's gain); nodesets for PC, NG, NC, PGB and PCB added to
+   the reference operating point: 2 of 40 samples at ss_cold still take the 2.4 uA solution. Every
+   row is met at its corners; the ss_cold case stands open in signoff/pending.

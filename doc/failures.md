@@ -55,6 +55,11 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   start. Fix: MK2 removed; overshoot at most 24 % (pdrelease bench, ff_hot_rhigh, 0.1 us pulse) and
   settling at most 1.46 us (ff_hot_rhigh).
 
+- **Stack gated on NY: outputs creep by 1 % over microseconds (startup bench, ss_cold and
+  ff_hot_rhigh: settle 2.5 to 3.0 us).** Cause: the stack's gate capacitance couples its slowly
+  settling channel into NY, the reference node itself. Fix: gates back on NX, inside the loop's gain
+  (doc/attempts.md).
+
 ## Power-down
 - **Input buffer leaked 0.83 uA in power-down (scratch deck, ff_hot).** Cause: lvt PMOS in the Schmitt
   trigger. Fix: logic devices as in the kit's cells (pfet_01v8_hvt).
@@ -115,8 +120,14 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **Flag 2.84 us after the supply in the worst of 40 samples at ff_hot_rhigh (startup bench, 100 ns
   ramp), 2.77 us after release at the nominal corner.** Cause: without the PGB kick the source rail
   settles on the feed's current alone, and the window opens about 1.6 us after release there, before a
-  timer of about 1.1 us (R1 and Ct both high, 125 C). Fix: Ct from 2.7 to 2.0 pF, flag 2.47 us after
-  release at ff_hot_rhigh; the least lead is then 0.48 us (brownout bench, dip to 1.0 V,
+  timer of about 1.1 us (R1 and Ct both high, 125 C). Fix: Ct from 2.7 to 2.0 pF.
+- **Sources 1.1 % low for about 2 us after the flag (dc bench, tt, 125 C, 1.62 V: the reference
+  operating point was refused).** Cause: the timer's current sources MT1/MT2 (two W=15 L=12 devices on
+  PGB) kept charging Ct after the flag and ran out of headroom as Ct neared VDD; the change of their
+  3 pF of gate charge pulled PGB by 1 mV. Steering their current to VSS at the trip was tried and
+  made it worse (the switch-over left their drain floating for a few ns: sources 1.7 % low at the
+  trip, settle 2.48 us at ss_cold). Fix: MT1/MT2 of W=3.75 L=3, a sixteenth of the gate area; the
+  flag then rises 0.2 us earlier and the least lead is 0.44 us (brownout bench, dip to 1.0 V,
   ss_cold_rlow).
 
 ## Benches and measurement
