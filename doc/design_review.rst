@@ -9,7 +9,8 @@ Trobi design review
 1. Reviews
 ==========
 
-Five reviews have been held on Trobi. The first read the plan before any design work (DR-1 to
+Five reviews have been held on Trobi, and the runs of the repaired circuit raised findings of their
+own (R6-1 to R6-4). The first read the plan before any design work (DR-1 to
 DR-13), and a second looked at two cases in it again (R2-1, R2-2). The schematic of the whole circuit
 as first built was then read device by device and run at more corners and sequences than CI runs
 (R3-1 to R3-8), and revision 2 of the plan was read against those findings (R4-1 to R4-4). The
@@ -210,9 +211,42 @@ The table holds every finding in the order it was raised.
      - medium
      - MPFC is a role of the ``sat`` bench and is judged by sat_margin at every corner and supply.
        After the drawn fingers were carried into the schematic and MN3 went to W=10, the least
-       margin at ss_cold_rlow, 1.62 V is MP2C's 52.0 mV and MPFC's is MPFC_FIGURE mV (extracted).
+       margin at ss_cold_rlow, 1.62 V is MP2C's 51.7 mV and MPFC's is 56.1 mV (extracted).
        RNC stays at 0.62 R1, which the bank's NMOS mains need at ff_hot.
      - sat_margin.
+   * - R6-1
+     - With the stack's gates on NX, the start-up decks' reference operating point takes a 2.4 uA
+       solution (NX at VDD, PG pulled to NY, PC floating, stack off) in 2 to 3 of 40 samples at
+       ss_cold, schematic, while the transient settles at 9.4 uA.
+     - medium
+     - Open. Gates on NY remove that solution but couple the stack into NY (settle 2.5 to 3.0 us);
+       gates on VSS need 36 devices and let the flag rise falsely at a DC start (doc/attempts.md).
+       Fuller nodesets cut it from 3 to 2 samples; post.py refuses such a reference, so no figure
+       is taken from it; transients started near it return to the running state within 0.5 us.
+       No row judges mismatch at ss_cold; stands in signoff/pending.
+     - startup bench, ss_cold, 40 samples (outside CI); post.py test case low_final.
+   * - R6-2
+     - The flag timer's current sources ran out of headroom as Ct neared VDD after the flag, which
+       pulled PGB by 1 mV: sources 1.1 % low for 2 us (dc bench, tt, 125 C, 1.62 V).
+     - medium
+     - MT1/MT2 of W=3.75 L=3, a sixteenth of the gate area. Steering their current away at the trip
+       was tried and rejected (1.7 % dip at the trip).
+     - dc bench's confirmed operating point at every point of the iout_range grid; startup_settle
+       rows.
+   * - R6-3
+     - The layout draws MP1, MP2, MN2 and the cascodes in fingers while the schematic wrote single
+       devices; the kit's models bin by finger width, so the extracted cascodes had 7 to 12 mV less
+       margin (MPFC 43 mV at ss_cold_rlow, 1.62 V), and the feed was drawn unlike the mirror it
+       copies.
+     - medium
+     - nf in the schematic as drawn; MPF and MPFC drawn in the core mirror's fingers; MN3 W=10.
+     - sat_margin on the extracted blocks; LVS of trobi_core and trobi_bank.
+   * - R6-4
+     - The saturation bench first probed core devices at bank paths, because extracted blocks name
+       their devices X0, X1 and on in each block.
+     - low
+     - Each device is keyed by its full instance path.
+     - tests/test_sat.py.
 
 3. Runs at the crossings
 ========================
