@@ -217,13 +217,14 @@ The table holds every finding in the order it was raised.
    * - R6-1
      - With the stack's gates on NX, the start-up decks' reference operating point takes a 2.4 uA
        solution (NX at VDD, PG pulled to NY, PC floating, stack off) in 2 to 3 of 40 samples at
-       ss_cold, schematic, while the transient settles at 9.4 uA.
+       ss_cold and 2 of 40 at ss_cold_rlow on the schematic, while the transient settles at the
+       running state.
      - medium
      - Open. Gates on NY remove that solution but couple the stack into NY (settle 2.5 to 3.0 us);
        gates on VSS need 36 devices and let the flag rise falsely at a DC start (doc/attempts.md).
        Fuller nodesets cut it from 3 to 2 samples; post.py refuses such a reference, so no figure
        is taken from it; transients started near it return to the running state within 0.5 us.
-       No row judges mismatch at ss_cold; stands in signoff/pending.
+       The rows judged in CI (extracted) hold in 40 of 40 samples; stands in signoff/pending.
      - startup bench, ss_cold, 40 samples (outside CI); post.py test case low_final.
    * - R6-2
      - The flag timer's current sources ran out of headroom as Ct neared VDD after the flag, which
