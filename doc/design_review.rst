@@ -271,20 +271,20 @@ them. The table gives each run's figures; its command is
      - ff_hot_rhigh at 1.62 V
    * - start-up
      - dcstart
-     - settle 3.49 us, flag 3.95 us, lead 0.75 us
-     - settle 3.97 us, flag 4.84 us, lead 1.22 us
+     - settle 3.42 us, flag 3.83 us, lead 0.70 us
+     - settle 3.89 us, flag 4.66 us, lead 1.10 us
    * - start-up, bank, flag
      - startup, tramp=1e-7, tmax=1e-9
-     - settle 1.32 us, flag 1.89 us, lead 0.86 us, overshoot 0.16 %
-     - settle 1.46 us, flag 2.52 us, lead 1.39 us, overshoot 0.17 %
+     - settle 1.25 us, flag 1.78 us, lead 0.81 us, overshoot 0.18 %
+     - settle 1.37 us, flag 2.35 us, lead 1.29 us, overshoot 0.20 %
    * - power-down, bank, flag
      - pdrelease, tmax=1e-9, tpulse=0
-     - settle 1.45 us, flag 1.97 us, lead 0.85 us
-     - settle 1.66 us, flag 2.64 us, lead 1.37 us
+     - settle 1.38 us, flag 1.87 us, lead 0.80 us
+     - settle 1.58 us, flag 2.46 us, lead 1.27 us
    * - power-down
      - pd
-     - 39.2 nA from the supply, outputs at most 0.36 nA
-     - 39.2 nA, outputs at most 0.36 nA
+     - 40.2 nA from the supply, outputs at most 0.36 nA
+     - 40.2 nA, outputs at most 0.36 nA
    * - core
      - loop
      - phase margin 69.2 deg
@@ -299,8 +299,8 @@ them. The table gives each run's figures; its command is
      - low 22.6 %, high 15.2 %, headroom 19.9 %
    * - all
      - brownout, tdown=2e-5, vlow=0
-     - settle 1.59 us, lead 0.85 us
-     - settle 1.89 us, lead 1.36 us
+     - settle 1.52 us, lead 0.80 us
+     - settle 1.81 us, lead 1.26 us
 
 4. Saturation margins and mirror errors
 =======================================
