@@ -39,12 +39,17 @@ def margin(row, value):
 
 def schematic(folder, spec, corners):
     """{row name: (worst value, where)} over the logs of the corners each row is judged at."""
-    worst = {}
+    worst, lost = {}, {}
     by_name = {r["name"]: r for r in spec}
     for path in sorted(glob.glob(os.path.join(folder, "*.log"))):
-        corner = next((c for c in corners if os.path.basename(path).startswith(c + "_")), None)
+        corner = max((c for c in corners if os.path.basename(path).startswith(c + "_")),
+                     key=len, default=None)
         with open(path, encoding="utf-8") as f:
             for line in f:
+                missing = re.match(r"row (\w+), not measured: (\d+ of \d+) runs", line)
+                if missing and missing[1] in by_name and corner in by_name[missing[1]].get(
+                        "corners", corners):
+                    lost.setdefault(missing[1], f"{missing[2]} runs gave no value at {corner}")
                 m = ROW_LINE.match(line.strip())
                 if not m or m[1] not in by_name:
                     continue
@@ -56,7 +61,8 @@ def schematic(folder, spec, corners):
                 where = m[6] if value == float(m[3]) else corner
                 if m[1] not in worst or margin(row, value) < margin(row, worst[m[1]][0]):
                     worst[m[1]] = (value, where)
-    return worst
+    return {name: (None, text) for name, text in lost.items()} | {
+        name: w for name, w in worst.items() if name not in lost}
 
 
 def extracted(table):
@@ -81,7 +87,7 @@ def main(argv):
     for r in spec:
         s = sch.get(r["name"])
         e = ext.get(r["about"])
-        s_text = f"{s[0]:.4g}, {s[1]}" if s else "not run"
+        s_text = (f"{s[0]:.4g}, {s[1]}" if s[0] is not None else s[1]) if s else "not run"
         e_text = f"{e[0]}, {e[1]}" if e and e[0] else "not measured"
         status = e[2] if e else "not in the run"
         status += " (stretch)" if r.get("stretch") and "stretch" not in status else ""

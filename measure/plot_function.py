@@ -32,7 +32,7 @@ def main(out="build/function_tt.png"):
     bottom.set_xlabel("time (us): power-up at 0.1 us, PD high 6.2 to 12.2 us, release")
     bottom.legend(fontsize=7, loc="center right")
     bottom.grid(alpha=0.3)
-    fig.suptitle("Trobi, function bench, tt (1.8 V, 27 C), schematic", fontsize=9)
+    fig.suptitle("Trobi, function bench, tt (1.8 V, 27 C), core, start-up and bank extracted", fontsize=9)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
