@@ -200,9 +200,10 @@ The table holds every finding in the order it was raised.
      - The kick is not brought back: a pull towards a replica of PGB's running level needs a bias
        that does not exist before the core runs, and feed units switched by SU add current only
        while SU is high, about the first 0.2 us. The timer capacitor went from 2.7 to 2.0 pF
-       instead. The settling aim stays missed at ff_hot_rhigh (1.46 us after release, extracted);
-       the 2 us limit holds with 0.54 us to spare, and the flag's 3 us with 0.48 us (2.52 us after
-       release at ss_cold, where R1 and Ct are both high).
+       instead, and the timer's current sources shrank (R6-2), which also lightened PGB. The
+       settling aim stays missed at ff_hot_rhigh (1.36 us after release, extracted, CI run); the
+       2 us limit holds with 0.64 us to spare, and the flag's 3 us with 0.61 us (2.39 us after
+       release at ss_cold, where R1 and Ct are both high); the least lead is 0.44 us.
      - pdrelease and startup rows at ff_hot_rhigh; startup_*_mismatch at ff_hot_rhigh; the
        crossing runs of section 3.
    * - R5-2
