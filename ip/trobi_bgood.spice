@@ -29,7 +29,7 @@
 * is made of one device size and tracks over the corners.
 * Timer: while WO is high, MT1/MT2 (PGB, about I/8) charge CT; the detector MD, an nfet_01v8_lvt
 * at a sixteenth of MN1's current density, trips about 0.1 V below VGS1, so the delay is about
-* CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time (about 0.75 us at tt). The low density cancels R1's
+* CT*0.85*VGS1/(I/8) = 6.8*R1*CT, an R1*CT time. The low density cancels R1's
 * temperature coefficient: the trip falls further below VGS1 when hot.
 * Reset: SU or PDI pulls CA low and CB, CH high (closes the window), which discharges CT and holds
 * DET high; BGOOD = NOR(SU, RST, DET) also takes SU directly, and the SU-gated PMOS sits at the top
@@ -44,8 +44,7 @@
 *   NY        core's VGS1 (MN1 gate);  PGB, PCB  bank's source-rail gate and cascode gate
 *   BGOOD     flag out, CMOS, drives a kit logic input
 * Currents at tt, running: MR 2.27 uA, C2 1.24, C1 and C3 0.65 each, CA 1.30, CB 1.30, detector
-* load 0.25; the quiescent figure of the whole IP rose from 59.4 to 61.3 uA with the wider pairs
-* (`signoff sim signoff/trobi.toml dc --corner tt`).
+* load 0.25; the quiescent figure of the whole IP is 59.6 uA (CI run, dc bench, tt).
 * Margins on the pairs themselves, mean over sigma of 40 fixed-seed samples
 * (`signoff sim signoff/trobi.toml flagmargin --corner C --samples 40`, five corners): CA 4.8
 * (ss_cold) to 8.1, CB 5.2 (ss_cold) to 7.7, CH 6.3 (ss_cold) to 9.4.
@@ -173,7 +172,8 @@ XG5N  RST WO  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 * for about 2 us (dc bench, tt, 125 C, 1.62 V); W=3.75 L=3 has a sixteenth of that area.
 XMT1  T1  PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 XMT2  CT  PGB T1  VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-* Ct: kit MIM, about 2.0 pF, for about 0.75 us at tt and 0.85 us at ff_hot_rhigh.
+* Ct: kit MIM, about 2.0 pF: the flag rises 1.77 us after a 100 ns ramp at tt and at most 2.39 us
+* after a release (startup and pdrelease benches, CI run).
 XCT   CT  VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=32
 * Discharge while RST is high: sinks the 1.25 uA with VGS = VDD and empties CT in tens of ns.
 XMTR  CT  RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
