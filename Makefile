@@ -6,13 +6,15 @@
 #               pending list; fails on SIGNOFF FAIL or ERROR
 #   make sweeps long fixed-seed mismatch sweeps outside CI, one bench and corner at a time; their row
 #               lines are recorded in doc/sweeps/
-# run and test install the pinned Python packages first (requirements.txt).
+#   make plots  the datasheet's start-up and PD release plots, doc/transient_CORNER.png
+#   make records long records through the model (temperature and supply, noise, ratio yield)
+# run, test, sweeps and plots install the pinned Python packages first (requirements.txt).
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test pytest signoff layout sweeps
+.PHONY: run test pytest signoff layout sweeps plots records
 
 build/.deps: requirements.txt
 	@mkdir -p build
@@ -60,3 +62,16 @@ sweeps: build/.deps layout
 	  { echo "# $$run ($$(date -u +%F))"; $$run 2>&1 | grep '^row startup_.*_mismatch'; } \
 	    > doc/sweeps/startup_$$c.txt || exit 1; \
 	done
+
+# Start-up and PD release plots at the slow and fast crossings of resistor and transistors.
+plots: build/.deps layout
+	for c in ss_cold_rlow ff_hot_rhigh; do \
+	  $(PYTHON) measure/plot_transients.py $$c || exit 1; \
+	done
+
+# Records through the model, outside CI: output current over temperature and supply at each
+# process corner, the noise spectrum at tt and the ratio yield over 10,000 draws (doc/records/).
+records: build/.deps layout
+	$(PYTHON) model/records.py iout
+	$(PYTHON) model/records.py noise
+	$(PYTHON) model/records.py yield

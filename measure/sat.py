@@ -62,8 +62,9 @@ def subcircuits(path):
 
 
 def flatten(subs, name, prefix="", nets=None):
-    """Kit MOS devices of subcircuit `name`, each (instance path, model, {d g s: net}, w in um),
-    with the nets of the block's own level named as there and deeper ones named by their path."""
+    """Kit MOS devices of subcircuit `name`, each (instance path, model, {d g s: net}, w in um,
+    {parameter: text}), with the nets of the block's own level named as there and deeper ones
+    named by their path."""
     ports, body = subs[name]
     nets = nets or {p: p for p in ports}
     devices = []
@@ -79,7 +80,7 @@ def flatten(subs, name, prefix="", nets=None):
         elif re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model):
             w = number(params.get("w", "0"))
             w = w * 1e6 if w < 1e-3 else w
-            devices.append((path, model, dict(zip("dgs", local[:3])), w))
+            devices.append((path, model, dict(zip("dgs", local[:3])), w, params))
     return devices
 
 
@@ -146,7 +147,7 @@ MIRRORS = (("core", "MP2", "MP1"), ("sources", "SRC1 main", "PGB main"),
 def deck(header, netlist, found):
     """The operating-point deck: confirmed running state, then one line a figure."""
     def at(role, param, k=0):
-        path, model, _, _ = found[role][k]
+        path, model = found[role][k][:2]
         return probe(path, model, param)
 
     lines = [
@@ -175,7 +176,7 @@ def deck(header, netlist, found):
     ]
     k = 0
     for role in HELD:
-        for full, model, _, _ in found[role]:
+        for full, model, *_ in found[role]:
             lines += [f"let m{k} = 1e3*(abs({probe(full, model, 'vds')}) - "
                       f"abs({probe(full, model, 'vdsat')}))",
                       f'echo "sat_margin_mv = $&m{k}"',
