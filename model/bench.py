@@ -4,6 +4,7 @@
 """Block runs at one corner, the model's figures from them, and the whole circuit beside them."""
 
 import argparse
+import contextlib
 import json
 import math
 import os
@@ -11,10 +12,13 @@ import re
 import subprocess
 import sys
 
+from spicelib import RawRead
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 from measure import sat  # noqa: E402
+import noise_share  # noqa: E402
 import post  # noqa: E402
 from model import trobi_model as tm  # noqa: E402
 
@@ -233,7 +237,8 @@ def wrapped(env, bench):
     """A project bench deck with the corner's header and the cells, its includes made absolute."""
     with open(os.path.join(ROOT, "benches", bench), encoding="utf-8") as f:
         body = f.read().splitlines()
-    out = [body[0], *include_lines(env)]
+    out = [f"{body[0]}, run at {env['corner']}, {float(env['vdd']):g} V, {float(env['temp']):g} C "
+           "by model/bench.py", *include_lines(env)]
     for line in body[1:]:
         m = re.match(r"(?i)\.include\s+(\S+)", line)
         out.append(f".include {os.path.join(ROOT, m[1])}" if m and not os.path.isabs(m[1])
@@ -332,7 +337,31 @@ def block_parameters(env, found, temp_c, vdd_v):
         raise BenchError("timer run: a figure is missing")
     record["timer"] = {"i_charge_a": abs(timer["i_charge"]), "v_trip_v": timer["v_trip"],
                        "ct_f": timer["ct"], "block_delay_s": timer["delay"]}
+    record["noise"] = noise(env)
     return record
+
+
+def noise(env):
+    """The noise bench (core and bank, .noise of each output): spectra and R1's share."""
+    folder, _ = run(env, "noise", wrapped(env, "noise.sp"))
+    path = os.path.join(folder, "noise.raw")
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            raw = RawRead(path, dialect="ngspice", verbose=False)
+            names = {n.lower(): n for n in raw.get_trace_names()}
+            waves = {n: [float(abs(x)) for x in raw.get_wave(names[n])]
+                     for n in ["frequency"] + [f"in_{o}" for o in OUTPUTS]}
+    except Exception as err:  # spicelib raises several kinds on bad input
+        raise BenchError(f"{path}: unreadable, garbled or short of a vector ({err})") from err
+    freq = waves["frequency"]
+    if len(freq) < 2 or any(b <= a for a, b in zip(freq, freq[1:])):
+        raise BenchError(f"{path}: frequencies are not an increasing run")
+    try:
+        share = noise_share.share(os.path.join(folder, "snk1_parts.raw"))
+    except noise_share.NoiseError as err:
+        raise BenchError(str(err)) from err
+    return {"freq_hz": freq, "density": {o: waves[f"in_{o}"] for o in OUTPUTS},
+            "r1_share_pct": share}
 
 
 def whole(env, transient):

@@ -45,7 +45,7 @@ class RecordError(Exception):
 
 def sim(corner, temps, supplies):
     """`signoff sim` of the model bench over a grid, by operating point; the runs' records."""
-    command = ["signoff", "sim", "signoff/trobi.toml", "model", "--corner", corner,
+    command = ["signoff", "sim", "signoff/trobi.toml", "model", "--corner", corner, "-j", "4",
                "--at", "transient=0",
                "--at", "temp=" + ",".join(f"{t:g}" for t in temps),
                "--at", "vdd=" + ",".join(f"{v:g}" for v in supplies)]
@@ -178,6 +178,14 @@ def noise_record():
         f"{o.upper()} {tm.noise_rms(p, o, 1, 1e7) * 1e9:.3g} nA rms" for o in tm.OUTPUTS) + "."]
     lines += failure_lines(failures)
     write(os.path.join(OUT, "noise_tt.md"), lines)
+    raw = glob.glob(os.path.join(RUNS, "tt_*", "noise", "noise.raw"))
+    if len(raw) != 1:
+        raise RecordError(f"expected one noise.raw of the tt run, found {len(raw)}")
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "plot_noise.py"), raw[0],
+                           os.path.join(ROOT, "doc", "noise_tt.png")], capture_output=True,
+                          text=True, check=False)
+    if done.returncode != 0:
+        raise RecordError(f"plot_noise.py failed: {done.stderr.strip()}")
 
 
 # ---- ratio yield ----------------------------------------------------------------------------

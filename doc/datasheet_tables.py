@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------------------------
+# datasheet_tables.py: fills the datasheet's tables from sign-off runs
+# ------------------------------------------------------------------------------------------------
+"""Writes doc/datasheet.md from doc/datasheet_template.md and the figures of two sets of runs."""
+
+import argparse
+import csv
+import glob
+import os
+import re
+import statistics
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rlow", "ff_hot_rhigh")
+
+# Table: (row, parameter, conditions); limits come from the locked file through signoff/trobi.toml
+TABLES = {
+    "output": [
+        ("iout_typical", "Output current, each output", "tt, 27 C, 1.8 V"),
+        ("iout_range", "Output current, each output", "five corners, -40 to 125 C, 1.62 to 1.98 V"),
+        ("line_regulation", "Output change with supply", "1.62 to 1.98 V, each corner"),
+        ("temp_span", "Output span, -40 to 125 C, of the 27 C value", "tt, 1.8 V"),
+        ("mirror_error", "Mirror error behind each diode-side cascode", "1.62, 1.8, 1.98 V"),
+        ("sat_margin", "Least VDS - VDS,sat of the mains and output cascodes", "1.62, 1.8, 1.98 V"),
+    ],
+    "matching": [(f"ratio_{a}_{b}", f"Ratio sigma {a.upper()}/{b.upper()}", "tt, 40 fixed seeds")
+                 for i, a in enumerate(("snk1", "snk2", "snk3", "snk4", "src1", "src2"))
+                 for b in ("snk1", "snk2", "snk3", "snk4", "src1", "src2")[i + 1:]],
+    "supply": [
+        ("iq_typical", "Quiescent current less the delivered outputs", "tt"),
+        ("pd_supply", "Supply current in power-down", "ff_hot, 125 C"),
+        ("pd_outputs", "Output current in power-down", "five corners"),
+        ("startup_branch", "Start-up branch current while running", "five corners, grid"),
+    ],
+    "timing": [
+        ("startup_settle_100n", "Outputs within 1 % after the supply is final", "100 ns ramp"),
+        ("startup_flag_100n", "BGOOD up after the supply is final", "100 ns ramp"),
+        ("startup_lead_100n", "BGOOD after every output is within 5 %", "100 ns ramp"),
+        ("startup_settle_10u", "Outputs within 1 % after the supply is final", "10 us ramp"),
+        ("startup_flag_10u", "BGOOD up after the supply is final", "10 us ramp"),
+        ("startup_flag_100u", "BGOOD up after the supply is final", "100 us ramp"),
+        ("startup_lead_100u", "BGOOD after every output is within 5 %", "100 us ramp"),
+        ("pdrelease_settle", "Outputs within 1 % after PD release", "release"),
+        ("pdrelease_flag", "BGOOD up after PD release", "release"),
+        ("pdrelease_lead", "BGOOD after every output is within 5 %", "release"),
+        ("dcstart_settle", "Outputs within 1 %, core off at DC", "supply present"),
+        ("dcstart_flag", "BGOOD up, core off at DC", "supply present"),
+        ("startup_settle_mismatch", "Outputs within 1 %, 40 samples a corner",
+         "100 ns ramp, ss_cold_rlow and ff_hot_rhigh"),
+        ("startup_flag_mismatch", "BGOOD up, 40 samples a corner",
+         "100 ns ramp, ss_cold_rlow and ff_hot_rhigh"),
+        ("startup_overshoot", "Highest output above its final", "100 ns, 10 us, 100 us ramps"),
+        ("pdrelease_overshoot", "Highest output above its final", "release and PD pulses"),
+        ("brownout_settle_collapse", "Outputs within 1 % after a supply collapse", "2 or 20 us to 0 V"),
+        ("brownout_settle_dip", "Outputs within 1 % after a dip", "10 us to 1.0 V"),
+        ("loop_phase_margin", "Phase margin of the core loop", "five corners"),
+    ],
+    "flag": [
+        ("function_flag_run", "BGOOD while running, share of VDD", "five corners"),
+        ("function_flag_pd", "BGOOD in power-down, share of VDD", "five corners"),
+        ("flag_margin_low", "Window low side margin, mean less 3 sigma", "40 samples"),
+        ("flag_margin_high", "Window high side margin, mean less 3 sigma", "40 samples"),
+        ("flag_margin_headroom", "Headroom comparison margin, mean less 3 sigma", "40 samples"),
+    ],
+}
+MODEL_FIGURES = ("iout_err_pct", "model_settle_us", "whole_settle_us", "model_flag_us",
+                 "whole_flag_us", "model_flag_delay_us", "model_tc_ppm_per_k",
+                 "model_line_pct_per_v", "model_ratio_sigma_pct", "model_in_1k_pa_rthz",
+                 "model_r1_share_pct")
+
+
+def limits():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "trobi.toml"), "rb") as f:
+        top = tomllib.load(f)
+    with open(os.path.join(ROOT, top["include"]), "rb") as f:
+        locked = tomllib.load(f)
+    return {r["name"]: r for r in locked["spec"] + top.get("spec", [])}
+
+
+def values(paths):
+    """{row: [(where, value)]} from signoff values.csv files."""
+    found = {}
+    for path in paths:
+        with open(path, encoding="utf-8", newline="") as f:
+            for rec in csv.DictReader(f):
+                try:
+                    found.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+                except (KeyError, ValueError) as err:
+                    sys.exit(f"{path}: unparsed record {rec} ({err})")
+    return found
+
+
+def fmt(x):
+    return "" if x is None else f"{x:.4g}"
+
+
+def row_line(name, parameter, conditions, spec, ext, sch):
+    r = spec[name]
+    limit = " ".join(t for t in (f">= {r['min']:g}" if "min" in r else "",
+                                 f"<= {r['max']:g}" if "max" in r else "") if t)
+    e = [v for _, v in ext.get(name, [])]
+    typ = [v for w, v in ext.get(name, []) if w.split()[0].rstrip(",") == "tt"]
+    s = [v for _, v in sch.get(name, [])]
+    if not e:
+        return f"| {parameter} | {conditions} | not run | | | {r.get('unit', '')} | {limit} | |"
+    typical = statistics.median(typ) if typ else None
+    sch_text = f"{min(s):.4g} to {max(s):.4g}" if s else "not run"
+    return (f"| {parameter} | {conditions} | {fmt(min(e))} | {fmt(typical)} | {fmt(max(e))} | "
+            f"{r.get('unit', '')} | {limit} | {sch_text} |")
+
+
+def table(key, spec, ext, sch):
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |",
+             "|---|---|---|---|---|---|---|---|"]
+    lines += [row_line(n, p, c, spec, ext, sch) for n, p, c in TABLES[key]]
+    return "\n".join(lines)
+
+
+def model_table(spec_dir):
+    lines = ["| Corner | Model error, worst output (%) | Settling, model / circuit (us) | "
+             "BGOOD, model / circuit (us) | k*R1*Ct (us) | TC (ppm/K) | Line (%/V) | "
+             "Ratio sigma, model (%) | Noise at 1 kHz (pA/rtHz) | R1's share (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        path = os.path.join(spec_dir, "model", corner, "command.log")
+        if not os.path.isfile(path):
+            lines.append(f"| {corner} | not run | | | | | | | | |")
+            continue
+        fig = {}
+        with open(path, encoding="utf-8") as f:
+            for line in f:
+                m = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+                if m and m[1] in MODEL_FIGURES:
+                    fig.setdefault(m[1], []).append(float(m[2]))
+        get = {k: (max(v) if k == "iout_err_pct" or k.startswith("model_in") else v[0])
+               for k, v in fig.items()}
+        lines.append(
+            f"| {corner} | {fmt(get.get('iout_err_pct'))} | {fmt(get.get('model_settle_us'))} / "
+            f"{fmt(get.get('whole_settle_us'))} | {fmt(get.get('model_flag_us'))} / "
+            f"{fmt(get.get('whole_flag_us'))} | {fmt(get.get('model_flag_delay_us'))} | "
+            f"{fmt(get.get('model_tc_ppm_per_k'))} | {fmt(get.get('model_line_pct_per_v'))} | "
+            f"{fmt(get.get('model_ratio_sigma_pct'))} | {fmt(get.get('model_in_1k_pa_rthz'))} | "
+            f"{fmt(get.get('model_r1_share_pct'))} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet_tables.py", description=__doc__)
+    parser.add_argument("spec_dir", help="build/signoff/trobi/spec of a `signoff run` (extracted)")
+    parser.add_argument("schematic_dir", help="folder of CORNER_BENCH.csv, each the values.csv "
+                        "of `signoff sim signoff/trobi.toml BENCH --corner CORNER --schematic`")
+    parser.add_argument("--run", required=True, help="the words naming the extracted run")
+    args = parser.parse_args(argv)
+    spec = limits()
+    ext = values([os.path.join(args.spec_dir, "values.csv")])
+    sch = values(sorted(glob.glob(os.path.join(args.schematic_dir, "*.csv"))))
+    with open(os.path.join(ROOT, "doc", "datasheet_template.md"), encoding="utf-8") as f:
+        text = f.read()
+    for key in TABLES:
+        text = text.replace(f"@{key}@", table(key, spec, ext, sch))
+    text = text.replace("@model@", model_table(args.spec_dir)).replace("@run@", args.run)
+    left = re.findall(r"@\w+@", text)
+    if left:
+        sys.exit(f"datasheet_template.md: unfilled {', '.join(left)}")
+    with open(os.path.join(ROOT, "doc", "datasheet.md"), "w", encoding="utf-8") as f:
+        f.write(text)
+
+
+if __name__ == "__main__":
+    main()
