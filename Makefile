@@ -1,12 +1,7 @@
-# Trobi: the jobs of a fresh clone, and the sign-off.
-#   make run    the whole circuit at typical through power-up, power-down and release: prints its
-#               figures and writes build/function_tt.png
-#   make layout the drawn blocks into build/layout (Magic, layout/trobi.tcl) and their PNGs in doc/
-#   make test   the measurement tests, then `signoff run` on each configuration in signoff/, then the
-#               pending list; fails on SIGNOFF FAIL or ERROR
-#   make sweeps long fixed-seed mismatch sweeps outside CI, one bench and corner at a time; their row
-#               lines are recorded in doc/sweeps/
-# run and test install the pinned Python packages first (requirements.txt).
+# ------------------------------------------------------------------------------------------------
+# Makefile: Trobi runs, layout, tests and sign-off
+# ------------------------------------------------------------------------------------------------
+# --- Tools and configurations -------------------------------------------------------------------
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,15 +9,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: run test pytest signoff layout sweeps
 
+# --- Python packages ----------------------------------------------------------------------------
 build/.deps: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	@touch $@
 
+# --- Function run -------------------------------------------------------------------------------
 run: build/.deps
 	signoff sim signoff/trobi.toml function --corner tt
 	$(PYTHON) measure/plot_function.py build/function_tt.png
 
+# --- Layout -------------------------------------------------------------------------------------
 # Magic carries on past a Tcl error, so the GDS is removed first and a missing one fails the plot.
 layout:
 	@mkdir -p build/layout doc
@@ -32,6 +30,7 @@ layout:
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_startup.gds doc/layout_trobi_startup.png 800 600
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_core.gds doc/layout_trobi_core.png 500 760
 
+# --- Tests and sign-off -------------------------------------------------------------------------
 pytest: build/.deps
 	$(PYTHON) -m pytest -q tests
 
@@ -47,7 +46,8 @@ signoff: build/.deps layout
 test: pytest
 	@$(MAKE) --no-print-directory signoff
 
-# Longer mismatch sweeps than CI's 40 samples: the flag's comparator margins and the 100 ns start.
+# --- Mismatch sweeps ----------------------------------------------------------------------------
+# Longer than CI's 40 samples, for the flag's comparator margins and the 100 ns start
 sweeps: build/.deps layout
 	@mkdir -p doc/sweeps
 	for c in tt ss_cold ff_hot ss_cold_rlow ff_hot_rhigh; do \

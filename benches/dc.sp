@@ -1,30 +1,32 @@
-* Trobi dc bench: running currents and the start-up branch's settled current
+* Trobi dc bench
+* ------------------------------------------------------------------------------------------------
+* dc.sp: running currents and settled start-up branch current
 * ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 .include benches/nodesets.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .param tdel=100n tramp=100n
 .csparam tstop={tdel+tramp+5u}
 .csparam t1={tdel+tramp+4.5u}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd} pwl(0 0 {tdel} 0 {tdel+tramp} {vdd})
 Vpdin pdin 0 0
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save i(vsup) i(vmsu) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
 save v(xdut.su)
 tran 2n $&tstop
 
-* outputs and quiescent current at the end of the run
+* Outputs and quiescent current, end of run
 foreach out vm_snk1 vm_snk2 vm_snk3 vm_snk4 vm_src1 vm_src2
   meas tran run_$out avg i($out) from=$&t1 to=$&tstop
   let x = run_$out*1e6
@@ -34,7 +36,7 @@ meas tran run_sup avg i(vsup) from=$&t1 to=$&tstop
 let iq = (-run_sup - run_vm_src1 - run_vm_src2)*1e6
 echo "iq_ua = $&iq"
 
-* operating point: must be the running state (outputs within 1 % of the run's, SU low)
+* Operating point, confirmed as the running state
 op
 let confirmed = 1
 if v(xdut.su) > 0.1
@@ -51,7 +53,7 @@ if confirmed = 0
   quit 1
 end
 
-* start-up branch, settled
+* Start-up branch, settled
 let ist = i(vmsu)*1e9
 echo "istart_na = $&ist"
 

@@ -1,28 +1,31 @@
-* Trobi DC start bench: supply present, core forced off, nothing else moves
+* Trobi DC start bench
+* ------------------------------------------------------------------------------------------------
+* dcstart.sp: core forced off with the supply present
 * ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 .include benches/nodesets.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .param tstop=200u
 .csparam tstopc={tstop}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd}
 Vpdin pdin 0 0
 
-* Off state of the core and bank, and SU low: held for the initial operating point only (no uic),
-* released at t = 0.
+* Off state
+* Core and bank off and SU low, held for the initial operating point only (no uic) and released at
+* t = 0, so that nothing else moves.
 .ic v(xdut.nx)=0 v(xdut.ny)=0 v(xdut.pg)={vdd} v(xdut.pc)={vdd} v(xdut.ng)=0 v(xdut.nc)=0
 + v(xdut.pgb)={vdd} v(xdut.pcb)={vdd} v(xdut.su)=0
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save v(vddi) v(bgood) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2) v(xdut.su)
 op

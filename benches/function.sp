@@ -1,14 +1,15 @@
-* Trobi function bench: the IP's top (trobi, start-up on the main supply) through power-up (100 ns
-* ramp), 6 us of running, 6 us of power-down and 6 us after release. Prints each output at the end
-* (iout_ua, six values), the flag at the end of each running phase as a share of the supply
-* (bgood_run_pct, two values) and at the end of power-down (bgood_pd_pct).
+* Trobi function bench
+* ------------------------------------------------------------------------------------------------
+* function.sp: IP top through power-up, power-down and release
+* ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include ip/trobi.spice
 .include benches/fixture.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
+* 100 ns ramp, then 6 us running, 6 us in power-down and 6 us after release
 .param ton=6.2u tpd=6u trun=6u
 .csparam ta={ton}
 .csparam tb={ton+tpd}
@@ -17,14 +18,15 @@
 .csparam tb0={ton+tpd-0.2u}
 .csparam tc0={ton+tpd+trun-0.2u}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
 Vpdin pdin 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {ton+tpd} {vdd} {ton+tpd+1n} 0)
 
-* --- DUT (the top: VDDSU is tied inside, so the ammeter Vmsu carries nothing)
+* --- DUT ----------------------------------------------------------------------------------------
+* The top ties VDDSU inside, so the ammeter Vmsu carries nothing.
 Xdut vddi 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save v(vddi) v(bgood) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
 tran 2n $&tc 0 5n

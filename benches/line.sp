@@ -1,26 +1,28 @@
-* Trobi line bench: the whole circuit started at 1.62 V, then its supply swept to 1.98 V over 10 us
-* and held. Prints each output's change between the two supplies, as a share of its value at 1.62 V
-* (dline_pct, six values), whatever the corner's own supply.
+* Trobi line bench
+* ------------------------------------------------------------------------------------------------
+* line.sp: output change from 1.62 to 1.98 V
+* ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .param vlo=1.62 vhi=1.98
 .csparam ta0=4.5u
 .csparam ta1=5u
 .csparam tb0=19.5u
 .csparam tb1=20u
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
+* Start at 1.62 V, sweep to 1.98 V over 10 us and hold, whatever the corner's own supply
 Vsup  vsup 0 dc {vlo} pwl(0 0 100n 0 200n {vlo} 5u {vlo} 15u {vhi} 20u {vhi})
 Vpdin pdin 0 0
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
 tran 5n $&tb1

@@ -1,30 +1,33 @@
-* Trobi power-down bench: supply and output currents in power-down
+* Trobi power-down bench
+* ------------------------------------------------------------------------------------------------
+* pd.sp: supply and output currents in power-down
 * ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .param tpdon=5.2u
 .csparam tstop={tpdon+5u}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
 Vpdin pdin 0 dc {vdd} pwl(0 0 {tpdon} 0 {tpdon+1n} {vdd})
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save i(vsup) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2) v(vddi) v(xdut.pdi) v(xdut.su)
 
-* the circuit runs, then enters power-down
+* Running, then power-down
 tran 5n $&tstop
 
-* settled power-down: the operating point with PD high, confirmed (PDI high, SU low, every output
-* below 10 nA); a node fed only by leakage reads wrong at the end of a transient
+* Settled power-down
+* A node fed only by leakage reads wrong at the end of a transient, so the figures come from the
+* operating point with PD high, once PDI high, SU low and every output below 10 nA confirm it.
 op
 let confirmed = 1
 if v(xdut.pdi) < 0.9*v(vddi)

@@ -1,17 +1,18 @@
-* Trobi power-down release bench. With tpulse = 0 (the default): the supply is steady at vdd, PD is
-* held from the start with the core and bank prebiased off (prebias.sp), and PD is released at 1.5 us.
-* With tpulse > 0: the circuit starts from a 100 ns supply ramp, runs for 5 us, and PD is pulsed high
-* for tpulse before its release, so that a short power-down finds the start-up's storage node as the
-* running state left it. Step at most tmax; the run ends 4 us after release. Writes tran.raw,
-* final.raw and meta.txt; measure/post.py prints settle_us, flag_us and flag_lead_us.
+* Trobi power-down release bench
+* ------------------------------------------------------------------------------------------------
+* pdrelease.sp: release from power-down, or a short pulse
+* ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 .include benches/prebias.sp
 .include benches/nodesets.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
+* tpulse = 0: steady supply, PD held from the start with core and bank prebiased off, released at
+* 1.5 us. tpulse > 0: PD pulsed high for tpulse after 5 us of running, so that a short power-down
+* finds the start-up's storage node as the running state left it.
 .param tmax=1n tpulse=0
 .param run={tpulse > 0 ? 1 : 0}
 .param tpdon={tpulse > 0 ? 5.2u : 0.5u}
@@ -23,14 +24,14 @@
 .csparam tstop={trel+4u}
 .csparam tmaxc={tmax}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd} pwl(0 {v0} 100n {v0} 200n {vdd})
 Vpdin pdin 0 dc 0 pwl(0 {p0} {tpdon} {p0} {tpdon+1n} {vdd} {trel} {vdd} {trel+1n} 0)
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save v(vddi) v(bgood) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
 op

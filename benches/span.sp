@@ -1,26 +1,28 @@
-* Trobi span bench: the whole circuit at -40, 27 and 125 C in one deck (the corner's process and
-* supply), each from a 100 ns ramp and read after 5 us. Prints each output's span over temperature as a
-* share of its 27 C value (span_pct, six values) and the outputs at the three temperatures.
+* Trobi span bench
+* ------------------------------------------------------------------------------------------------
+* span.sp: outputs at -40, 27 and 125 C
+* ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .csparam t1=4.7u
 .csparam tstop=5.2u
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
+* The corner's process and supply, three temperatures in one deck
 Vsup  vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
 Vpdin pdin 0 0
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
 .control
 save i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
-* three runs: plots tran1 (-40 C), tran2 (27 C), tran3 (125 C)
+* Plots tran1 (-40 C), tran2 (27 C), tran3 (125 C)
 option temp=-40
 tran 2n $&tstop
 option temp=27

@@ -1,29 +1,30 @@
-* Trobi start-up bench: the supply ramps from 0 V in tramp with the core and bank held in their off
-* state through 1 GOhm (prebias.sp), and the run ends 4 us after the supply is final, at a maximum step
-* of tmax. Writes tran.raw, final.raw (the running operating point at the final supply, from nodesets)
-* and meta.txt; measure/post.py prints settle_us, flag_us and flag_lead_us from them.
+* Trobi start-up bench
+* ------------------------------------------------------------------------------------------------
+* startup.sp: supply ramp from 0 V with core and bank off
+* ------------------------------------------------------------------------------------------------
 
-* --- include
+* --- Include ------------------------------------------------------------------------------------
 .include ip/trobi_nets.spice
 .include benches/fixture.sp
 .include benches/prebias.sp
 .include benches/nodesets.sp
 
-* --- parameters
+* --- Parameters ---------------------------------------------------------------------------------
 .param tramp=100n tmax=1n tdel=100n
 .csparam tbegin={tdel}
 .csparam tfinal={tdel+tramp}
 .csparam tstop={tdel+tramp+4u}
 .csparam tmaxc={tmax}
 
-* --- force
+* --- Force --------------------------------------------------------------------------------------
 Vsup  vsup 0 dc {vdd} pwl(0 0 {tdel} 0 {tdel+tramp} {vdd})
 Vpdin pdin 0 0
 
-* --- DUT
+* --- DUT ----------------------------------------------------------------------------------------
 Xdut vddi vddsu 0 pd snk1 snk2 snk3 snk4 src1 src2 bgood trobi_nets
 
-* --- control
+* --- Control ------------------------------------------------------------------------------------
+* final.raw holds the running operating point at the final supply, from the nodesets.
 .control
 save v(vddi) v(bgood) i(vm_snk1) i(vm_snk2) i(vm_snk3) i(vm_snk4) i(vm_src1) i(vm_src2)
 op

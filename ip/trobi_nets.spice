@@ -1,11 +1,9 @@
-* trobi_nets: the wiring of Trobi's five blocks, with the start-up's supply on its own port VDDSU so
-* that a bench can measure the start-up branch's current apart from the rest (DR-5). The IP's top,
-* trobi.spice, ties VDDSU to VDD. Hand-written.
-*
-* Ports: VDD VDDSU VSS PD SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 BGOOD
-* Inner nets (architecture.md, Ports and nets): PDI PDB (buffered power-down and complement), PG PC
-* (core mirror and cascode gates), NX (MN1 drain, also MN2's gate: the core's NXG port joins it here),
-* NY (VGS1), NG NC (sink rail), PGB PCB (source rail), SU (start-up active).
+* ------------------------------------------------------------------------------------------------
+* trobi_nets.spice: wiring of the five blocks
+* ------------------------------------------------------------------------------------------------
+* The start-up's supply is a port of its own (VDDSU), so that a bench can measure the start-up
+* branch's current apart from the rest. trobi.spice ties it to VDD. The core's NXG port is joined
+* to NX here.
 
 .subckt trobi_nets VDD VDDSU VSS PD SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 BGOOD
 XPD    VDD   VSS PD  PDI PDB PG PC NX NY PGB PCB NG NC trobi_pd

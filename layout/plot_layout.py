@@ -1,13 +1,12 @@
-# ----------------------------------------------------------------------------------------------
-# plot_layout.py: generates a block's layout PNG from its GDS
-# ----------------------------------------------------------------------------------------------
-# Usage: plot_layout.py GDS PNG [WIDTH HEIGHT] (run by `make layout` with $PYTHON_EXE, which has
-# klayout)
+# ------------------------------------------------------------------------------------------------
+# plot_layout.py: layout PNG of a block from its GDS
+# ------------------------------------------------------------------------------------------------
 import os
 import sys
 
 import klayout.lay as lay
 
+# Arguments: GDS PNG [WIDTH HEIGHT]
 gds, png = sys.argv[1], sys.argv[2]
 width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (1500, 700)
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")

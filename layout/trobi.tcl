@@ -1,14 +1,9 @@
-# ----------------------------------------------------------------------------------------------
-# trobi.tcl: Trobi's blocks drawn from the kit's device generators
-# ----------------------------------------------------------------------------------------------
-# Run by `make layout` in build/layout (magic -dnull -noconsole with the kit's magicrc). Every
-# length is in um. Devices are drawn once per size as cells of their own, centred on their origin,
-# with gate contacts top and bottom on li only, so that source and drain columns can leave on met1
-# through either side. Nets run as horizontal met2 tracks, joined by met1 verticals.
+# ------------------------------------------------------------------------------------------------
+# trobi.tcl: core, start-up and bank drawn from kit generators
+# ------------------------------------------------------------------------------------------------
 
-# ==============================================================================================
-# Helpers
-# ==============================================================================================
+# --- Helpers ------------------------------------------------------------------------------------
+# Lengths in um. Nets run as horizontal met2 tracks, joined by met1 verticals.
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
@@ -36,8 +31,10 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Device cells: one per type and size, drawn at the origin by the kit's generator. The device cell
-# is left as the edit cell, so a block creates its devices first and then loads its own cell.
+# Device cells, one per type and size
+# Each is drawn centred on the origin by the kit's generator, with gate contacts top and bottom on
+# li only, so that source and drain columns can leave on met1 through either side. The device cell
+# is left as the edit cell, so a block must create its devices before it loads its own cell.
 # select bbox answers in internal units, 5 nm with the kit's magicrc.
 array set devices {}
 
@@ -60,26 +57,26 @@ proc device {type w l {nf 1}} {
     return $name
 }
 
-# Places a device cell with its origin at x y.
+# Device cell placed at x y
 proc place {name x y} {
     box values 0 0 0 0
     getcell $name child 0 0 parent [um $x] [um $y]
 }
 
-# Source/drain column k (0 at the left) of a placed device, as an x.
+# x of source/drain column k, 0 at the left
 proc column {name x k} {
     global devices
     set d $devices($name)
     return [expr {$x + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
 
-# Edge of the device's diffusion on one side (1 top, -1 bottom), as a y.
+# y of the diffusion edge, side 1 top or -1 bottom
 proc edge {name y side} {
     global devices
     return [expr {$y + $side * [dict get $devices($name) w] / 2.0}]
 }
 
-# Gate contact on the side given: one mcon on the li strip at each finger, met1 stub to y_to.
+# Gate contacts, one mcon a finger, met1 to y_to
 proc gate_to {name x y side y_to} {
     global devices
     set d $devices($name)
@@ -93,14 +90,14 @@ proc gate_to {name x y side y_to} {
     }
 }
 
-# Source/drain column k extended from the diffusion on the side given to y_to, with a via there.
+# Column k on met1 to y_to, via there
 proc column_to {name x y k side y_to {via 1}} {
     set xc [column $name $x $k]
     vwire metal1 $xc [expr {[edge $name $y $side] - $side * 0.1}] $y_to
     if {$via} {via1 $xc $y_to}
 }
 
-# Ties column k to the device's own guard ring on li (a source on the body, or a dummy).
+# Column k to its own guard ring on li
 proc column_to_ring {name x y k} {
     global devices
     set d $devices($name)
@@ -111,7 +108,7 @@ proc column_to_ring {name x y k} {
         [expr {$xc + $out * 0.6}] [expr {$y + $half}]
 }
 
-# Ties a dummy's gate to its guard ring on li, and both columns.
+# Dummy gate and columns to the guard ring
 proc tie_dummy {name x y} {
     global devices
     set d $devices($name)
@@ -121,7 +118,8 @@ proc tie_dummy {name x y} {
     column_to_ring $name $x $y [dict get $d nf]
 }
 
-# Tracks: a met2 run per net and channel, painted last over the span of its vias.
+# Tracks, one met2 run per net and channel
+# Each is painted last, over the span of its vias.
 array set tracks {}
 
 proc track {key net y {width 0.4}} {
@@ -151,7 +149,7 @@ proc draw_tracks {} {
     array unset tracks
 }
 
-# Vertical met1 that joins the tracks named, at x.
+# Spine, met1 joining the tracks named at x
 proc spine {x keys} {
     set ys {}
     foreach key $keys {
@@ -163,7 +161,7 @@ proc spine {x keys} {
     vwire metal1 $x [lindex $ys 0] [lindex $ys end] 0.3
 }
 
-# Port label on the left end of a track.
+# Port label at a track's left end
 proc pin {key} {
     global tracks
     set t $tracks($key)
@@ -175,9 +173,7 @@ proc pin {key} {
     port make
 }
 
-# ==============================================================================================
-# trobi_bank
-# ==============================================================================================
+# --- trobi_bank ---------------------------------------------------------------------------------
 
 proc draw_bank {} {
     # Sizes
@@ -241,7 +237,7 @@ proc draw_bank {} {
     track T.PGB PGB [expr {$y_pmain + $pmain_w / 2 + 1.85}]
     track T.PG  PG  [expr {$y_feed + $feed_w / $feed_nf / 2 + 1.85}]
 
-    # NMOS rows: mains on VSS, gate down to NG; cascode over each main's drain column
+    # NMOS rows, cascode over each main's drain column
     set x0 0
     set offset [expr {[column $nmain 0 1] - [column $ncas 0 0]}]
     set i 0
@@ -268,7 +264,7 @@ proc draw_bank {} {
         incr i
     }
 
-    # MNB: PCB generator main, at the right end of the NMOS main row
+    # MNB at the right end of the main row
     set x [expr {$x0 + $i * $npitch - $nmain_l / 2 + $mnb_l / 2}]
     place $mnb $x $y_nmain
     gate_to $mnb $x $y_nmain -1 [track_y G.NG]
@@ -280,7 +276,7 @@ proc draw_bank {} {
     track_at A.PCB [column $mnb $x 1]
     set x_end [expr {$x + $mnb_l / 2 + 2}]
 
-    # PMOS rows, centred over the NMOS units: mains on VDD, gate up to PGB
+    # PMOS rows, centred over the NMOS units
     set xn_centre [expr {$x0 + ([llength $nunits] - 1) * $npitch / 2.0}]
     set xp0 [expr {$xn_centre - ([llength $punits] - 1) * $ppitch / 2.0}]
     set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
@@ -305,7 +301,7 @@ proc draw_bank {} {
             track_at G.PCB $xc
             column_to $pcas $xc $y_pcas 1 1 [track_y B.$net]
             track_at B.$net [column $pcas $xc 1]
-            # Source units' inner node to its power-down switch
+            # Source unit's PX to its power-down switch
             if {$net ne "PGB"} {
                 set px [lindex {PX11 PX21 PX22 PX12} $source]
                 via1 [column $pmain $x 1] [track_y B.$px]
@@ -317,8 +313,9 @@ proc draw_bank {} {
     }
     set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
 
-    # Feed MPF/MPFC, then MPB, right of the PMOS units. MPFC is drawn in fingers to fit the cascode
-    # row; its sources meet MPF's drain on a met2 stub where the source tracks have already ended.
+    # Feed MPF/MPFC, then MPB, right of the PMOS units
+    # MPFC is drawn in fingers to fit the cascode row, and its sources meet MPF's drain on a met2
+    # stub where the source tracks have already ended.
     set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_nf * ($feed_l + 0.29) / 2 + 4}]
     set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
     place $feed $x $y_feed
@@ -357,7 +354,7 @@ proc draw_bank {} {
     rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
         [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / $feed_nf / 2) + 1.2}]
 
-    # Power-down pull-downs of the source units' inner nodes, left of the n-well
+    # Source pull-downs, left of the n-well
     set x [expr {$xp0 - 12}]
     foreach px {PX11 PX12 PX21 PX22} {
         place $sw $x $y_pcas
@@ -371,7 +368,7 @@ proc draw_bank {} {
         set x [expr {$x - 3}]
     }
 
-    # RNC: two segments under the NG diode units, turned to run along the row
+    # RNC under the NG diode units, along the row
     set end [expr {$rnc_l / 2 + 1.0}]
     set y_upper [expr {[track_y G.NG] - 2.4}]
     set y_lower [expr {$y_upper - 3.4}]
@@ -388,7 +385,7 @@ proc draw_bank {} {
     via1 [expr {$xn_centre + $end}] [track_y R.NC]
     track_at R.NC [expr {$xn_centre + $end}]
 
-    # Spines at the left end join each net's tracks
+    # Spines at the left end
     set x [expr {$x0 - $nmain_l / 2 - 3}]
     foreach keys {{G.NG A.NG} {R.NC G.NC B.NC} {A.PGB B.PGB T.PGB} {A.PCB G.PCB B.PCB}
                   {A.VSS B.VSS}} {
@@ -405,9 +402,7 @@ proc draw_bank {} {
     gds write trobi_bank.gds
 }
 
-# ==============================================================================================
-# trobi_startup
-# ==============================================================================================
+# --- trobi_startup ------------------------------------------------------------------------------
 
 proc draw_startup {} {
     # Sizes
@@ -453,7 +448,7 @@ proc draw_startup {} {
         rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }}
 
-    # Row heights and tracks: NMOS row at 0, channel, PMOS row with the stack at y_p
+    # Row heights and tracks, NMOS row at 0, PMOS row at y_p
     set y_n 0
     set y_p 27.5
     set y [expr {-$ms3_w / 2 - 2.0}]
@@ -475,8 +470,9 @@ proc draw_startup {} {
         set y [expr {$y + 0.8}]
     }
 
-    # Stack: each device turned so that its 20 um length runs up the row, gates on NX along the
-    # middle. The series joins alternate between the top and bottom ends, so each is a short jumper.
+    # Stack, turned to run its 20 um length up the row
+    # Gates on NX run along the middle. The series joins alternate between the top and bottom ends,
+    # so that each is a short jumper.
     set half [expr {[dict get $::devices($stack) pitch] / 2.0}]
     for {set k 0} {$k < $stack_n} {incr k} {
         set x [expr {$k * $stack_pitch}]
@@ -498,7 +494,7 @@ proc draw_startup {} {
         track_at $key $x
     }
 
-    # Small PMOS right of the stack: gates up, columns down into the channel
+    # Small PMOS right of the stack
     set x [expr {$x_last + 3.0}]
     foreach {dev gate drain source} [list \
             $msw  PDI SU  SB \
@@ -522,7 +518,7 @@ proc draw_startup {} {
     # One n-well over every PMOS device
     rect nwell -2.0 [expr {$y_p - $half - 1.3}] [expr {$x_pmos_end - 0.2}] [expr {$y_p + $half + 1.3}]
 
-    # NMOS row under the stack, clear of its end columns: gates down, columns up
+    # NMOS row under the stack, clear of its end columns
     set x 3.0
     foreach {dev gate drain source} [list \
             $ms3  NY  SU  VSS \
@@ -545,8 +541,9 @@ proc draw_startup {} {
         set x [expr {$x + $half_cell + 1.0}]
     }
 
-    # MIM capacitors over the PMOS row, top plate (met4) on VDD, bottom plate (met3) tabs down to
-    # their tracks. The vias sit off the plates, clear of the MIM layer.
+    # MIM capacitors over the PMOS row
+    # Top plate (met4) on VDD, bottom plate (met3) tabs down to the tracks. The vias sit off the
+    # plates, clear of the MIM layer.
     foreach {cap w x_cap net x_bottom x_top} [list \
             csb $csb_w [expr {$x_last / 2.0}]      SB -6.0 2.0 \
             csu $csu_w [expr {$x_pmos_end - 6.0}] SU -2.0 0.5] {
@@ -566,7 +563,7 @@ proc draw_startup {} {
         track_at A.VDD [expr {$xt + 0.8}]
     }
 
-    # Spines: NX on the left, the gate nets on the right
+    # Spines, NX left and gate nets right
     spine -2.5 {S.NX A.NX}
     set x [expr {$x_pmos_end + 2.0}]
     foreach keys {{T.PDI G.PDI} {T.SU A.SU G.SU} {T.SUN A.SUN}} {
@@ -574,7 +571,7 @@ proc draw_startup {} {
         set x [expr {$x + 1.2}]
     }
 
-    # PGB reaches no device in this block: a met2 stub keeps it a port
+    # PGB reaches no device here, so a met2 stub keeps it a port
     track_at G.PGB 3.0
     track_at G.PGB 5.0
 
@@ -586,12 +583,10 @@ proc draw_startup {} {
     gds write trobi_startup.gds
 }
 
-# ==============================================================================================
-# trobi_core
-# ==============================================================================================
+# --- trobi_core ---------------------------------------------------------------------------------
 
 proc draw_core {} {
-    # Local helpers: via stacks to met3 and met4, and a dummy's columns tied across its fingers
+    # Via stacks and dummy column tie
     set via2 {{x y} {
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -622,7 +617,7 @@ proc draw_core {} {
     set ppitch  5
     set rpitch  3.4
 
-    # Mirror order: MP1 (A) and MP2 (B) as ABBA ABBA, a dummy at each end
+    # Mirror order, ABBA ABBA between dummies (A = MP1, B = MP2)
     set punits {DUMMY A B B A A B B A DUMMY}
     set drain  {A PG B NX}
     set inner  {A NP1 B NP2}
@@ -653,7 +648,8 @@ proc draw_core {} {
     set x_mn2 24
     set x_cx  24
 
-    # MN2's deep n-well: the ring's contact line sits gw/2, gh/2 from MN2's centre
+    # MN2's deep n-well ring
+    # The ring's contact line sits gw/2, gh/2 from MN2's centre.
     set well_w 11
     set well_h 16
 
@@ -684,7 +680,7 @@ proc draw_core {} {
     set y_pmain [expr {$y + 1.6 + [edge $pmain 0 1] + 1.0}]
     track T.PG PG [expr {$y_pmain + [edge $pmain 0 1] + 1.85}]
 
-    # PMOS rows: mains on VDD with their gates up to PG, cascodes under each main's drain column
+    # PMOS rows, cascode under each main's drain column
     set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
     set i 0
     foreach unit $punits {
@@ -721,7 +717,7 @@ proc draw_core {} {
     rect nwell -3 [expr {$y_pcas - [edge $pcas 0 1] - 1.2}] \
         [expr {$x_pend + $offset + 3}] [expr {$y_pmain + [edge $pmain 0 1] + 1.2}]
 
-    # NMOS row: MN3 and MN1 on NY, the PC follower MNF, then MN2 in its own well
+    # NMOS row, MN3, MN1 and MNF
     foreach {dev x gate source drain ring} [list \
             $mn3 $x_mn3 N.NY A.VSS A.PC  1 \
             $mn1 $x_mn1 N.NY A.VSS A.NX  1 \
@@ -736,7 +732,7 @@ proc draw_core {} {
         track_at $drain [column $dev $x 1]
     }
 
-    # MN2: its guard ring taps the isolated p-well, tied to the source NY
+    # MN2, p-well tap tied to its source NY
     place $mn2 $x_mn2 $y_n
     gate_to $mn2 $x_mn2 $y_n -1 [track_y N.NXG]
     track_at N.NXG [column $mn2 $x_mn2 0]
@@ -749,7 +745,7 @@ proc draw_core {} {
         track_at $key [column $mn2 $x_mn2 $k]
     }
 
-    # Deep n-well under MN2, its n-well ring tapped to VDD at the top right
+    # Deep n-well under MN2, ring tapped to VDD
     box values [um $x_mn2] [um $y_n] [um $x_mn2] [um $y_n]
     sky130::guard_ring $well_w $well_h [dict merge $sky130::ruleset [dict create \
         sub_type space guard_sub_type nwell guard_sub_surround 0.63 \
@@ -764,8 +760,8 @@ proc draw_core {} {
     via1 $xt [track_y A.VDD]
     track_at A.VDD $xt
 
-    # R1: four segments in series between two dummies, turned to run along the row. The
-    # dummies' ends are tied on li to their own guard rings (VSS).
+    # R1, four segments between two dummies
+    # The dummies' ends are tied on li to their own guard rings (VSS).
     set end [expr {$r1_l / 2 + 1.0}]
     set ring [expr {$r1_l / 2 + 2.7}]
     for {set k 0} {$k < 6} {incr k} {
@@ -788,8 +784,9 @@ proc draw_core {} {
     via1 [expr {$x_r1 - $end}] [track_y R.VSS]
     track_at R.VSS [expr {$x_r1 - $end}]
 
-    # CX over the NMOS row: bottom plate (met3) on VSS through a via2 clear of the MIM layer at
-    # its right edge, top plate (met4) out to the left on NX
+    # CX over the NMOS row
+    # The bottom plate (met3) reaches VSS through a via2 at its right edge, clear of the MIM layer.
+    # The top plate (met4) leaves to the left on NX.
     set y_cx [expr {$y_n + 3}]
     box values 0 0 0 0
     getcell $cx child 0 0 parent [um $x_cx] [um $y_cx]
@@ -803,7 +800,7 @@ proc draw_core {} {
     hwire metal3 [track_y A.NX] [expr {$xn - 0.4}] [expr {$xn + 0.4}] 0.8
     track_at A.NX $xn
 
-    # Spines at the left end join each net's tracks
+    # Spines at the left end
     set x -6
     foreach keys {{R.NY N.NY A.NY} {N.PG A.PG B.PG T.PG} {A.NX B.NX} {A.PC G.PC}
                   {A.VDD B.VDD} {R.VSS A.VSS}} {
@@ -820,9 +817,7 @@ proc draw_core {} {
     gds write trobi_core.gds
 }
 
-# ==============================================================================================
-# Blocks
-# ==============================================================================================
+# --- Blocks -------------------------------------------------------------------------------------
 
 draw_bank
 draw_startup

@@ -1,6 +1,6 @@
-"""Plot of the function bench at typical: the six outputs and the flag through power-up, power-down
-and release. Reads the rawfile that `signoff sim signoff/trobi.toml function --corner tt` left and
-writes one PNG (the path given, default build/function_tt.png)."""
+# ------------------------------------------------------------------------------------------------
+# plot_function.py: function bench plot at typical
+# ------------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 

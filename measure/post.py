@@ -1,19 +1,7 @@
-"""Figures of one transient bench run, printed as `name = number`, one a line.
-
-    python3 measure/post.py settle [--dir DIR]   startup, pdrelease, brownout benches
-    python3 measure/post.py ratio  [--dir DIR]   mismatch bench
-
-The run folder is DIR, else $SIGNOFF_DIR. It holds what the deck wrote:
-  tran.raw   time, v(vddi), v(bgood), i(vm_snk1..4), i(vm_src1..2) (A, positive delivered)
-  final.raw  operating point at the final supply with PD low: the six currents, one value each;
-             an output below 5 uA there is an unconfirmed reference, an error
-  meta.txt   `t_begin = <s>` and `t_final = <s>`
-KIND ratio reads tran.raw only. The definitions are in trobi_measure.py.
-
-Stdout carries figure lines only. A missing, unreadable or garbled file, a missing vector or
-an empty record ends the run with a message on stderr and exit status 1, before any figure
-is printed.
-"""
+# ------------------------------------------------------------------------------------------------
+# post.py: settling, flag and ratio figures from a run folder
+# ------------------------------------------------------------------------------------------------
+"""Figures of one transient bench run, printed as `name = number`, one a line."""
 
 import argparse
 import contextlib
@@ -32,6 +20,8 @@ TRAN_VOLTAGES = ("v(vddi)", "v(bgood)")
 # Beyond these no run of this IP can go: a value outside is a garbled file.
 PLAUSIBLE = {"time": 1.0, "voltage": 100.0, "current": 1.0}
 
+
+# ---- rawfiles ----------------------------------------------------------------------------------
 
 class MeasureError(Exception):
     """A run folder that cannot give figures."""
@@ -85,6 +75,8 @@ def read_tran(folder, with_voltages):
     return v
 
 
+# final.raw is the operating point at the final supply with PD low. An output below 5 uA there is
+# an unconfirmed reference and gives no figure.
 def read_final(folder):
     path = os.path.join(folder, "final.raw")
     v = read_raw(path, list(CURRENTS.values()))
@@ -128,6 +120,8 @@ def read_meta(folder):
     return meta["t_begin"], meta["t_final"]
 
 
+# ---- figures -----------------------------------------------------------------------------------
+
 def settle(folder):
     v = read_tran(folder, with_voltages=True)
     finals = read_final(folder)
@@ -149,6 +143,8 @@ def ratio(folder):
     except ValueError as err:
         raise MeasureError(f"{os.path.join(folder, 'tran.raw')}: {err}") from err
 
+
+# ---- command -----------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="post.py", description=__doc__.splitlines()[0])

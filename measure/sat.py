@@ -6,9 +6,6 @@
 An extracted block's devices are renumbered, so each device is found by what it connects to: its
 kind and the block's port nets on its terminals, or the cascode that sits on its drain. The
 devices found are probed in the whole circuit's confirmed operating point.
-
-    python3 measure/sat.py          (a command bench: $SIGNOFF_NETLIST, $SIGNOFF_HEADER, $SIGNOFF_DIR)
-    python3 measure/sat.py --list NETLIST   the devices each role finds, for reading
 """
 
 import argparse
@@ -29,7 +26,7 @@ class SatError(Exception):
     """A netlist or a run that cannot give figures."""
 
 
-# ---- netlist --------------------------------------------------------------------------------
+# ---- netlist -----------------------------------------------------------------------------------
 
 def number(text):
     m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.lower())
@@ -83,7 +80,7 @@ def flatten(subs, name, prefix="", nets=None):
     return devices
 
 
-# ---- roles ----------------------------------------------------------------------------------
+# ---- roles -------------------------------------------------------------------------------------
 
 def pick(devices, model, **pins):
     """Devices of a model whose terminals are on the given nets; d != s leaves out dummies."""
@@ -135,7 +132,7 @@ def probe(path, model, param):
     return f"@m.{path}.m{model}[{param}]"
 
 
-# ---- deck -----------------------------------------------------------------------------------
+# ---- deck --------------------------------------------------------------------------------------
 
 HELD = ("MN1", "MN2", "MN3", "MNF", "MP1", "MP2", "MP2C", "MPF", "MPFC", "NMOS mains",
         "NMOS output cascodes", "PMOS mains", "PMOS output cascodes")
@@ -208,6 +205,8 @@ def find(netlist):
     bank = flatten(subs, "trobi_bank", BLOCKS["trobi_bank"] + ".")
     return roles(core, bank)
 
+
+# ---- command -----------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sat.py", description=__doc__.splitlines()[0])

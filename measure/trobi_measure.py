@@ -1,20 +1,7 @@
-"""Trobi measurement definitions, on arrays (architecture.md, section Benches).
-
-Each function takes plain numpy arrays (time in s, currents in A, voltages in V) and
-reads like the definition it implements; post.py reads the rawfiles and calls them.
-
-  final      each output's value in the operating point final.raw
-  end state  wrong when an output's last value is more than 1 % from its final or below 5 uA:
-             then settle_us = flag_us = run and flag_lead_us = -run, run = t_end - t_final
-  settle_us  max(0, last time any output is outside +/-1 % of its final - t_final)
-  BGOOD      high where v(bgood) > 0.5 * v(vddi) and v(vddi) > 0.5 V
-  flag_us    max(0, last rise of BGOOD - t_final), or run if BGOOD is not high at the end
-             (or never rose)
-  flag_lead  first rise of BGOOD at or after t_begin minus the time from which every output
-             stays within +/-5 % of its final; unclipped; -run if BGOOD never rises after t_begin
-  overshoot  max(0, highest value of any output at or after t_begin / its final - 1), in %
-  d_A_B_pct  100 * (I_A / I_B - 1), each I the time mean over the last 0.5 us
-"""
+# ------------------------------------------------------------------------------------------------
+# trobi_measure.py: settling, flag and ratio definitions on arrays
+# ------------------------------------------------------------------------------------------------
+# Plain numpy arrays in, time in s, currents in A, voltages in V. post.py reads the rawfiles.
 
 import itertools
 
@@ -30,6 +17,8 @@ VDD_MIN_V = 0.5  # BGOOD means nothing below this supply
 RATIO_WINDOW_S = 0.5e-6  # ratios from the mean over the last 0.5 us
 US = 1e6  # s to us
 
+
+# ---- settling and flag -------------------------------------------------------------------------
 
 def entry_time(t, y, final, tol):
     """Time from which y stays within +/-tol of final.
@@ -119,6 +108,8 @@ def settle_figures(t, outputs, finals, vbgood, vdd, t_begin, t_final):
         "overshoot_pct": peak,
     }
 
+
+# ---- ratios ------------------------------------------------------------------------------------
 
 def window_mean(t, y, width=RATIO_WINDOW_S):
     """Time mean of y over the last `width` seconds (trapezoids, window start interpolated)."""

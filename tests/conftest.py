@@ -1,4 +1,6 @@
-"""Puts the repository root on sys.path, so that tests import measure.trobi_measure."""
+# ------------------------------------------------------------------------------------------------
+# conftest.py: repository root on the tests' import path
+# ------------------------------------------------------------------------------------------------
 
 import os
 import sys

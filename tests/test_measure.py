@@ -1,7 +1,6 @@
-"""Tests of the measurement code: measure/trobi_measure.py on arrays, and measure/post.py on
-run folders that tests/cases/make_cases.py writes into a temporary folder when the tests start
-(it runs ngspice; if it cannot, every test of post.py fails). Every expected figure is worked
-out by hand from the waveforms that make_cases.py gives each case."""
+# ------------------------------------------------------------------------------------------------
+# test_measure.py: tests of the settling, flag and ratio figures
+# ------------------------------------------------------------------------------------------------
 
 import atexit
 import math
@@ -21,6 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MAKE_CASES = os.path.join(ROOT, "tests", "cases", "make_cases.py")
 
 
+# The cases are written with ngspice when the tests start, so no rawfile is committed. Without
+# ngspice every test of post.py fails.
 def _make_cases():
     """Run the generator once into a fresh temporary folder; return that folder."""
     out = tempfile.mkdtemp(prefix="trobi_cases_")
@@ -54,7 +55,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# ---- the definitions on arrays -------------------------------------------------------------
+# ---- the definitions on arrays -----------------------------------------------------------------
 
 def test_exponential_on_arrays_rising_and_from_above():
     tau, tf = 0.3e-6, 1e-6
@@ -102,8 +103,9 @@ def test_window_mean_is_a_time_mean_of_the_last_half_microsecond():
         tm.window_mean(t[:2] * 0.1, y[:2])
 
 
-# ---- post.py on the cases ------------------------------------------------------------------
+# ---- post.py on the cases ----------------------------------------------------------------------
 
+# Expected figures, worked out by hand from the waveforms of make_cases.py
 EXP_5PCT = 1.0 + 0.5 * LN20  # snk1 tau 0.5 us from t_final = 1 us: into 5 % at 2.4979 us
 KICK = (0.2 * math.log(60), 2.0, 3.0 - (1.0 + 0.2 * math.log(12)), 60.0)  # 16 -> 10 uA, tau 0.2 us
 SETTLE_CASES = {  # settle_us, flag_us, flag_lead_us, overshoot_pct
@@ -164,7 +166,7 @@ def test_ratio_figures(name):
     assert sign * fig["d_snk1_snk2_pct"] > 1.9
 
 
-# ---- what must give no figure --------------------------------------------------------------
+# ---- what must give no figure ------------------------------------------------------------------
 
 def assert_refused(rc, fig, err, words):
     assert rc != 0

@@ -1,6 +1,6 @@
-"""Tests of measure/sat.py's device finder: the schematic blocks, a flat netlist laid out as an
-extraction (devices renumbered, inner nets named by place, dummies on one rail), and netlists that
-must give no figure."""
+# ------------------------------------------------------------------------------------------------
+# test_sat.py: tests of the saturation bench's device finder
+# ------------------------------------------------------------------------------------------------
 
 import os
 import subprocess

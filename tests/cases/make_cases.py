@@ -1,18 +1,7 @@
-# Generator of the measurement tests' inputs: tests/test_measure.py runs it into a temporary folder
-# (python3 tests/cases/make_cases.py --out DIR), so no rawfile is committed.
-"""Inputs of tests/test_measure.py: one folder a case, laid out as a bench's run folder.
-
-Each case is a small ngspice deck of PWL and EXP sources standing for the IP's waveforms
-(a bench input, not product circuit): v(vddi), v(bgood) and the six output currents, each
-forced through its 0 V meter vm_<output>. The transient writes tran.raw; the operating
-point of the same deck writes final.raw, where each current source gives its DC value
-(the final) instead of its transient function. meta.txt gets t_begin and t_final. The
-garbled cases are copies of exp_rise/tran.raw, damaged in a fixed way.
-
-Needs ngspice on the PATH; runs one deck at a time, one thread each, in a scratch folder
-(--work, default a temporary one), and writes one run folder a case under --out (default: beside
-this script). The expected figures are in the tests, worked out by hand from the waveforms below.
-"""
+# ------------------------------------------------------------------------------------------------
+# make_cases.py: run folders for the measurement tests, from ngspice
+# ------------------------------------------------------------------------------------------------
+"""Inputs of tests/test_measure.py: one folder a case, laid out as a bench's run folder."""
 
 import argparse
 import os
@@ -66,6 +55,8 @@ def fast_outputs(t_final, **special):
     out.update(special)
     return out
 
+
+# ---- cases -------------------------------------------------------------------------------------
 
 # name: t_begin, t_final, t_stop, t_max, supply, flag, outputs {name: (function, final)}
 SETTLE = {
@@ -132,6 +123,11 @@ def ratio_outputs(swap):
     return out
 
 
+# ---- decks -------------------------------------------------------------------------------------
+
+# PWL and EXP sources stand for the IP's waveforms. final.raw comes from the operating point of the
+# same deck, where each current source gives its DC value (the final) instead of its transient
+# function.
 def deck(name, t_stop, t_max, supply, bgood, outputs, saved):
     lines = [f"* Trobi measurement test case {name}: sources standing for the IP's waveforms",
              f"Vdd vddi 0 DC {VDD:g} {supply}",
@@ -150,6 +146,7 @@ def deck(name, t_stop, t_max, supply, bgood, outputs, saved):
 def run_deck(work, name, text):
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
+    # One thread a deck
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\n")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
@@ -161,6 +158,8 @@ def run_deck(work, name, text):
             raise SystemExit(f"{name}: ngspice failed\n{result.stdout}\n{result.stderr}")
     return folder
 
+
+# ---- run folders -------------------------------------------------------------------------------
 
 def write_meta(folder, t_begin, t_final):
     with open(os.path.join(folder, "meta.txt"), "w") as f:
@@ -222,6 +221,7 @@ def main():
             start = data.index(b"Binary:\n") + 8 + 720
             return data[:start] + b"garbled!" * 128 + data[start + 1024:]
 
+        # Garbled cases, copies of exp_rise with tran.raw damaged in a fixed way
         garble(exp, "garbled_truncated", truncated)
         garble(exp, "garbled_data", overwritten)
 

@@ -130,6 +130,15 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   flag then rises 0.2 us earlier and the least lead is 0.44 us (brownout bench, dip to 1.0 V,
   ss_cold_rlow).
 
+- **Headroom canary offset of W=8 closed the window only 17 mV above the outputs' 5 % point (100 us
+  ramp, ss_cold, probe copies).** Cause: the wider diode drops a lower VGS at the same current, so
+  the offset was too small. Fix: W=4 L=8, which closes the window 0.05 to 0.12 V above that point
+  (whole circuit).
+- **Timer delay 0.745 to 1.34 us over the corners with the detector MD at W/L = 0.5 (simulated at
+  the five corners).** Cause: at four times the present current density MD tripped nearer VGS1 and
+  cancelled less of R1's temperature coefficient. Fix: W/L = 2, a sixteenth of MN1's density, so
+  that MD trips n*Vt*ln16 below VGS1 (0.77 to 1.31 us; the corners' R*C spread is left).
+
 ## Benches and measurement
 - **Ammeters read 1.4 % off with every node settled (pdrelease bench, ff_hot_rhigh, 1 ns step).**
   Cause: trapezoidal integration rang on the consumers' large diode nodes. Fix: Gear integration for
@@ -144,6 +153,10 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   keyed each device by its name in its block, and extracted core and bank both name devices X0, X1
   and on, so core devices were probed inside the bank. Fix: each device is keyed by its full instance
   path.
+
+- **Reference operating point in a 2.4 uA solution (startup bench, ss_cold, schematic: 3 of 40
+  samples).** Cause: nodesets on PG, NY and SU alone left the solver that solution. Fix: PC, NG, NC,
+  PGB and PCB guessed too in benches/nodesets.sp (2 of 40 samples).
 
 ## Layout
 - **Two PMOS gates floating in the first bank layout (`signoff run signoff/trobi_bank.toml --only
