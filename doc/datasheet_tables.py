@@ -96,13 +96,37 @@ def fmt(x):
     return "" if x is None else f"{x:.4g}"
 
 
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
+def nominal(where):
+    """True where the conditions are tt at 27 C and 1.8 V (or not stated)."""
+    words = dict(w.split("=", 1) for w in where.replace(",", " ").split() if "=" in w)
+    return (corner_of(where) == "tt" and float(words.get("temp", 27)) == 27
+            and float(words.get("vdd", 1.8)) == 1.8)
+
+
+def bound(rows, lower):
+    """The lower (or upper) of the values given at each place."""
+    by_where = {}
+    for w, v in rows:
+        by_where.setdefault(w, []).append(v)
+    return [(w, min(v) if lower else max(v)) for w, v in by_where.items()]
+
+
 def row_line(name, parameter, conditions, spec, ext, sch):
     r = spec[name]
+    ext_rows, sch_rows = ext.get(name, []), sch.get(name, [])
+    if r.get("statistic") == "3sigma":  # each run gives mean - 3 sigma and mean + 3 sigma
+        ext_rows, sch_rows = bound(ext_rows, "min" in r), bound(sch_rows, "min" in r)
+    # the schematic at the corners that the extracted run judges the row at
+    judged = {corner_of(w) for w, _ in ext_rows} or set(r.get("corners", CORNERS))
     limit = " ".join(t for t in (f">= {r['min']:g}" if "min" in r else "",
                                  f"<= {r['max']:g}" if "max" in r else "") if t)
-    e = [v for _, v in ext.get(name, [])]
-    typ = [v for w, v in ext.get(name, []) if w.split()[0].rstrip(",") == "tt"]
-    s = [v for _, v in sch.get(name, [])]
+    e = [v for w, v in ext_rows if corner_of(w) in judged]
+    typ = [v for w, v in ext_rows if nominal(w)]
+    s = [v for w, v in sch_rows if corner_of(w) in judged]
     if not e:
         return f"| {parameter} | {conditions} | not run | | | {r.get('unit', '')} | {limit} | |"
     typical = statistics.median(typ) if typ else None
@@ -146,6 +170,20 @@ def model_table(spec_dir):
     return "\n".join(lines)
 
 
+def compliance(spec_dir):
+    """The least compliance margin of the sat bench's runs, and where."""
+    least = None
+    for path in glob.glob(os.path.join(spec_dir, "sat", "*", "command.log")):
+        with open(path, encoding="utf-8") as f:
+            for line in f:
+                m = re.fullmatch(r"compliance_v = (\S+)", line.strip())
+                if m and (least is None or float(m[1]) < least[0]):
+                    least = (float(m[1]), os.path.basename(os.path.dirname(path)))
+    if least is None:
+        sys.exit(f"{spec_dir}/sat: no compliance_v figure")
+    return f"{least[0]:.3g} V ({least[1].replace('_vdd_', ', ')} V)"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_tables.py", description=__doc__)
     parser.add_argument("spec_dir", help="build/signoff/trobi/spec of a `signoff run` (extracted)")
@@ -161,6 +199,11 @@ def main(argv=None):
     for key in TABLES:
         text = text.replace(f"@{key}@", table(key, spec, ext, sch))
     text = text.replace("@model@", model_table(args.spec_dir)).replace("@run@", args.run)
+    text = text.replace("@compliance@", compliance(args.spec_dir))
+    text = text.replace("This file is the template of\ndoc/datasheet.md, which doc/datasheet_tables.py "
+                        "writes by filling its tables from sign-off runs.",
+                        "Written by doc/datasheet_tables.py from\ndoc/datasheet_template.md and "
+                        "the sign-off runs named in each section.")
     left = re.findall(r"@\w+@", text)
     if left:
         sys.exit(f"datasheet_template.md: unfilled {', '.join(left)}")

@@ -15,8 +15,9 @@ DR-13), and a second looked at two cases in it again (R2-1, R2-2). The schematic
 as first built was then read device by device and run at more corners and sequences than CI runs
 (R3-1 to R3-8), and revision 2 of the plan was read against those findings (R4-1 to R4-4). The
 changes made since revision 2 were given, with the specification alone, to a reviewer with no part
-in them (R5-1, R5-2). Each finding is listed below with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it.
+in them (R5-1, R5-2). Building the model of errors and noise raised R7-1 to R7-4. Each finding is
+listed below with its failing case, its severity, the fix or the reason for none, and the test or
+run that covers it.
 
 Severity is high where a locked row or the function fails at some corner, medium where a margin or
 budget of the plan fails, and low otherwise. "Schematic" and "extracted" name the netlist a figure
@@ -225,7 +226,9 @@ The table holds every finding in the order it was raised.
        gates on VSS need 36 devices and let the flag rise falsely at a DC start (doc/attempts.md).
        Fuller nodesets cut it from 3 to 2 samples; post.py refuses such a reference, so no figure
        is taken from it; transients started near it return to the running state within 0.5 us.
-       The rows judged in CI (extracted) hold in 40 of 40 samples; stands in signoff/pending.
+       The rows judged in CI (extracted) hold in 40 of 40 samples. No judged row fails, so the
+       finding stays open here and in the README rather than in signoff/pending, which lists
+       failing rows and parts not built.
      - startup bench, ss_cold, 40 samples (outside CI); post.py test case low_final.
    * - R6-2
      - The flag timer's current sources ran out of headroom as Ct neared VDD after the flag, which
@@ -249,6 +252,36 @@ The table holds every finding in the order it was raised.
      - low
      - Each device is keyed by its full instance path.
      - tests/test_sat.py.
+   * - R7-1
+     - The model's first start-up time integrated the injector's charge up to the running NX, where
+       the injector is in weak inversion: 31 us at ss_cold_rlow and 37 us at ss_cold against 0.89
+       and 0.98 us in the whole circuit (model bench, 100 ns ramp).
+     - low
+     - The injector brings NX only to V_NX - VGS1, where MN2 carries its running current with NY
+       still low and the loop takes over; the integral ends there (1.0 us at tt, model bench).
+     - tests/test_model.py (test_startup_time); model bench at every corner.
+   * - R7-2
+     - The model's flag time omits the start-up's release of SU and the window logic, so it falls
+       about 0.4 us short of the whole circuit (model bench, every corner).
+     - low
+     - None: the flag rows are judged on the transistors; the model's flag time is printed beside
+       the circuit's and marked as a model figure in doc/datasheet.md.
+     - model bench, every corner (model_flag_us beside whole_flag_us).
+   * - R7-3
+     - The kit's res_high_po cards carry isnoisy=0, which this ngspice ignores, so R1 makes thermal
+       noise in .noise; an ngspice that honoured it would make R1 silent.
+     - low
+     - The model prints R1's share of SNK1's noise power at 1 kHz (0.44 % at tt, model bench), so
+       a silent resistor shows as zero; the output noise is MOS flicker noise first.
+     - model bench (model_r1_share_pct); measure/noise_share.py refuses a record without R1's
+       segments.
+   * - R7-4
+     - The transistors' mismatch draws of the model hold threshold mismatch only; the cascodes'
+       share and the kit's other mismatch terms are left out.
+     - low
+     - None: the model's worst ratio sigma (0.394 % at tt, snk1/src1) sits above the 40-sample
+       bench's worst (0.357 %, snk2/src2), so the omission does not flatter the figure.
+     - model bench (model_ratio_sigma_pct); mismatch bench; doc/records/ratio_yield.md.
 
 3. Runs at the crossings
 ========================
@@ -410,9 +443,11 @@ is a deliberate test bug.
    * - bank_swap
      - SNK3's second unit drawn onto SNK2 in layout/trobi.tcl (tests/faults/bank_swap.patch)
      - LVS of trobi_bank (signoff/trobi_bank.toml)
-   * - model
-     - not built yet: a wiring slip that block runs cannot see
-     - model_agreement (signoff/pending)
+   * - start_sense_on_pc
+     - The start-up's cut-off sense (its NY port, MS3's gate) wired to the cascode gate PC in
+       ip/trobi_nets.spice (tests/faults/start_sense_on_pc.patch); no block changes, and the model's
+       block runs wire the blocks themselves, so only the whole circuit sees it
+     - model_agreement (signoff/trobi.toml)
    * - logic
      - none: the IP has no synthesised logic (its power-down buffer and flag gates are transistor
        circuits inside the analog blocks), so there is nothing to plant in
