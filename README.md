@@ -118,8 +118,8 @@ The drawn blocks, from `make layout` (layout/trobi.tcl, Magic and the kit's devi
 
 ![Function bench at tt: outputs and flag through power-up, power-down and release](doc/function_tt.png)
 
-The function plot is from `make run` (`signoff sim signoff/trobi.toml function --corner tt`, core,
-start-up and bank extracted).
+The function plot is build/function_tt.png of `make run` (`signoff sim signoff/trobi.toml function
+--corner tt`, core, start-up and bank extracted), copied into doc/.
 
 ## Who, why, how
 
@@ -144,7 +144,9 @@ start-up and bank extracted).
 | measurement code (settling, flag, lead, overshoot, ratios; saturation bench) and its tests | measure/, tests/ |
 | sign-off configurations, locked limits, pending list | signoff/trobi.toml, signoff/trobi_core.toml, signoff/trobi_startup.toml, signoff/trobi_bank.toml, signoff/trobi.limits.toml, signoff/pending |
 | design review table, design failures, attempt records, long mismatch sweeps | doc/design_review.rst, doc/failures.md, doc/attempts.md, doc/sweeps/ |
-| model, datasheet | not built yet (signoff/pending) |
+| model of errors and noise: equations, its command bench, long records | model/trobi_model.py, model/bench.py, model/records.py, doc/records/ |
+| datasheet (generated from its template and the sign-off runs) | doc/datasheet.md, doc/datasheet_template.md, doc/datasheet_tables.py |
+| datasheet plots | doc/transient_ss_cold_rlow.png, doc/transient_ff_hot_rhigh.png (measure/plot_transients.py), doc/iout_temperature.png, doc/noise_tt.png (model/records.py) |
 
 ## Signal interface
 
@@ -182,13 +184,24 @@ Every figure is untrimmed.
 |---|---|
 | specification | locked limits copied unchanged into signoff/ |
 | schematic | all five blocks, hand-written SPICE |
-| schematic simulation | every locked row but the model's, and the project's own rows, at five corners |
+| schematic simulation | every locked row and the project's own rows, at five corners |
 | layout | trobi_core, trobi_startup, trobi_bank drawn by layout/trobi.tcl; trobi_pd and trobi_bgood stay schematic, with estimated wire loads |
 | extraction | capacitance only (parasitics "c"), by signoff's Magic flow |
 | extracted simulation | every bench of signoff/trobi.toml runs on the extracted core, start-up and bank |
 | LVS | match, each drawn block in its own configuration |
 | DRC | zero errors (KLayout deck and Magic's full rules), each drawn block |
-| model of errors and noise, datasheet | not started (signoff/pending) |
+| model of errors and noise | model/trobi_model.py with parameters from block runs at each corner; model_agreement judged at five corners |
+| datasheet | doc/datasheet.md |
+
+## Known limitations
+
+- Review finding R6-1 stays open. At ss_cold, in 2 of 40 fixed-seed mismatch samples, the start-up
+  decks' reference operating point (taken from nodesets) lands on a second DC solution at 2.4 uA
+  while the transient settles at the running state; on the schematic alone 2 of 40 do so at
+  ss_cold_rlow. measure/post.py refuses such a reference, and every row judged in CI holds, but no
+  small-signal test has shown that solution unstable (doc/design_review.rst, doc/attempts.md).
+- The flag and power-down blocks are not drawn; they are simulated from their netlists with
+  estimated wire loads. Extraction is capacitance only.
 
 ## Use
 
@@ -206,6 +219,9 @@ From a fresh clone:
     make test     # the measurement tests, then `signoff run` on each configuration in signoff/,
                   # printed whole, then signoff/pending; fails on SIGNOFF FAIL or ERROR
     make sweeps   # longer fixed-seed mismatch sweeps than CI's, recorded in doc/sweeps/
+    make plots    # the datasheet's start-up and release plots at ss_cold_rlow and ff_hot_rhigh
+    make records  # records through the model: output current over temperature and supply,
+                  # noise spectrum, ratio yield; written to doc/records/
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On this machine (8 cores) `make test` took
 719 s in the run above (pytest about 6 s, the rest `signoff run` on the four configurations); CI aims
