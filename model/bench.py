@@ -377,9 +377,13 @@ def whole(env, transient):
         if not transient:
             return post.read_final(folder), {}
         tran = post.read_tran(folder, with_voltages=True)
-        figures = post.settle(folder)
     except post.MeasureError as err:
         raise BenchError(f"whole circuit: {err}") from err
+    try:
+        figures = post.settle(folder)
+    except post.MeasureError as err:  # no running reference: the currents still compare
+        print(f"model: whole circuit gives no start-up figures ({err})")
+        figures = {}
     t = tran["time"]
     ends = {o: float(post.tm.window_mean(t, tran[post.CURRENTS[o]])) for o in OUTPUTS}
     return ends, figures

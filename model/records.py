@@ -126,7 +126,7 @@ def write_iout(commands, rows, checks, failures):
             hi = max(here, key=lambda r: r[2])
             lines.append(f"| {corner} | {CORNERS[corner]} | {vdd:g} | {lo[1]:.3f} | {lo[0]:g} "
                          f"| {hi[2]:.3f} | {hi[0]:g} |")
-    lines += ["", "Agreement with the whole circuit (worst output, % of the transistors' figure):",
+    lines += ["", "Agreement with the whole circuit (worst output, % of the model's figure):",
               "", "| corner | VDD (V) | temperature (C) | run | error (%) |", "|---|---|---|---|---|"]
     for corner, vdd, t, kind, err in sorted(checks):
         lines.append(f"| {corner} | {vdd:g} | {t:g} | {kind} | {err:.3f} |")

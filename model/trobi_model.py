@@ -46,6 +46,7 @@ RANGES = {
     "f_unity_hz":   (1e4, 1e10),
     "f_bank_hz":    (1e3, 1e10),
     "freq_hz":      (0.01, 1e10),
+    "share_pct":    (0.0, 100.0),
     "v_nx_v":       (0.3, 2.0),
     "v_node_v":     (0.0, 2.5),
     "i_inj_a":      (1e-9, 1e-2),
@@ -157,7 +158,10 @@ def parameters(record, corner):
                           field(noise, f"density.{o}")] for o in OUTPUTS}
         if any(len(p["noise"][o]) != len(p["noise_freq"]) for o in OUTPUTS):
             raise ModelError("noise: a density vector and the frequencies differ in length")
-        p["r1_share_pct"] = float(field(noise, "r1_share_pct"))
+        p["r1_share_pct"] = checked(field(noise, "r1_share_pct"), "share_pct",
+                                    "noise.r1_share_pct")
+        if any(b <= a for a, b in zip(p["noise_freq"], p["noise_freq"][1:])):
+            raise ModelError("noise: frequencies are not an increasing run")
     temps = [row[0] for row in p["vgs1_temp"]]
     if not min(temps) <= p["temp_c"] <= max(temps):
         raise ModelError(f"corner temperature {p['temp_c']:g} C is outside the runs' "
@@ -235,10 +239,11 @@ def temp_ppm_per_k(p):
 
 
 def error_pct(model_a, simulated_a):
-    """Model against transistors, in % of the transistors' figure."""
-    if not simulated_a > 0:
-        raise ModelError(f"simulated current {simulated_a!r} is not positive")
-    return 100 * abs(model_a / simulated_a - 1)
+    """Transistors against the model, in % of the model's figure (which is never near zero, so a
+    circuit whose output is off reads 100 %)."""
+    if not model_a > 0:
+        raise ModelError(f"model current {model_a!r} is not positive")
+    return 100 * abs(simulated_a - model_a) / model_a
 
 
 def worst(figures):

@@ -130,9 +130,14 @@ def test_worst_takes_the_largest_magnitude_in_either_order(figures):
     assert tm.worst(figures) == ("b", -3.0)
 
 
-def test_error_is_relative_to_the_transistors():
-    assert tm.error_pct(10.3e-6, 10e-6) == pytest.approx(3.0)
-    assert tm.error_pct(10e-6, 10.3e-6) == pytest.approx(100 * (1 - 10 / 10.3))
+def test_error_is_relative_to_the_model():
+    assert tm.error_pct(10e-6, 10.3e-6) == pytest.approx(3.0)
+    assert tm.error_pct(10.3e-6, 10e-6) == pytest.approx(100 * 0.3 / 10.3)
+    # an output that is off reads 100 %, and one that is reversed more
+    assert tm.error_pct(10e-6, 0.0) == pytest.approx(100.0)
+    assert tm.error_pct(10e-6, -1e-6) == pytest.approx(110.0)
+    with pytest.raises(tm.ModelError):
+        tm.error_pct(0.0, 10e-6)
 
 
 def test_worst_pair_sigma_in_either_order_of_outputs():

@@ -182,3 +182,11 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   MS2 (pulls PC down) with SU driven by a source, as trobi_startup does.
 - **MPFC 88 um wide instead of 90 (`signoff run signoff/trobi_bank.toml`, lvs).** Cause: Tcl's
   integer division of 90 by 8 fingers. Fix: the finger width is computed in floating point.
+
+## Model
+- **Start-up time 31 us at ss_cold_rlow and 37 us at ss_cold against 0.89 and 0.98 us in the whole
+  circuit (model bench, 100 ns ramp).** Cause: the injector's charge was integrated up to the
+  running NX, where the injector, a follower from VDD with its source near 1 V, is in weak
+  inversion and its current falls to nanoamperes. Fix: the integral ends at V_NX - VGS1, where MN2
+  reaches its running VGS with NY still low and the loop takes over (0.69 to 1.45 us over the five
+  corners on the schematic, against 0.81 to 1.06 us in the whole circuit).
