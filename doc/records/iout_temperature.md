@@ -31,7 +31,7 @@ point, which the fit never used. Every value is in iout_temperature.csv.
 | ff_hot_rhigh | ff, R and C high | 1.8 | 6.898 | 125 | 8.954 | -40 |
 | ff_hot_rhigh | ff, R and C high | 1.98 | 6.906 | 125 | 8.960 | -40 |
 
-Agreement with the whole circuit (worst output, % of the transistors' figure):
+Agreement with the whole circuit (worst output, % of the model's figure):
 
 | corner | VDD (V) | temperature (C) | run | error (%) |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Agreement with the whole circuit (worst output, % of the transistors' figure):
 | ff_hot_rhigh | 1.98 | -40 | fit | 0.026 |
 | ff_hot_rhigh | 1.98 | -5 | check | 0.025 |
 | ff_hot_rhigh | 1.98 | 27 | fit | 0.038 |
-| ff_hot_rhigh | 1.98 | 85 | check | 0.133 |
+| ff_hot_rhigh | 1.98 | 85 | check | 0.132 |
 | ff_hot_rhigh | 1.98 | 125 | fit | 0.015 |
 | ss_cold | 1.62 | -40 | fit | 0.027 |
 | ss_cold | 1.62 | -5 | check | 0.039 |
