@@ -181,7 +181,7 @@ def compliance(spec_dir):
                     least = (float(m[1]), os.path.basename(os.path.dirname(path)))
     if least is None:
         sys.exit(f"{spec_dir}/sat: no compliance_v figure")
-    return f"{least[0]:.3g} V ({least[1].replace('_vdd_', ', ')} V)"
+    return f"{least[0]:.3g} V, at {least[1].replace('_vdd_', ', ')} V"
 
 
 def main(argv=None):

@@ -262,7 +262,7 @@ The table holds every finding in the order it was raised.
      - tests/test_model.py (test_startup_time); model bench at every corner.
    * - R7-2
      - The model's flag time omits the start-up's release of SU and the window logic, so it falls
-       about 0.4 us short of the whole circuit (model bench, every corner).
+       0.4 to 0.7 us short of the whole circuit (model bench, every corner, CI run).
      - low
      - None: the flag rows are judged on the transistors; the model's flag time is printed beside
        the circuit's and marked as a model figure in doc/datasheet.md.

@@ -62,10 +62,11 @@ signoff/trobi.limits.toml.
 
 Figures are untrimmed. Min and max are over the five corners and over every supply and temperature
 at which a row is judged; typ is the tt corner at 1.8 V and 27 C. The columns before the limit come
-from TEST, in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
+from one CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit bd1ca59 with ../shared beside it (2026-12-25), whose `signoff run signoff/trobi.toml` ended SIGNOFF PASS, in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
 layouts (capacitance only) and trobi_pd and trobi_bgood from their netlists with estimated wire
 loads. The last column is the same row on the schematic of every block, from
-`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner.
+`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner, run on commit 01db363,
+whose netlists and benches the later commits change only in their comments and column layout.
 
 ### 4.1 Output current
 
@@ -165,21 +166,21 @@ whole circuit at the same corner by the command bench `model` (model/bench.py). 
 current is the locked row model_agreement (at most 3 %). Start-up and flag times are the model's
 first-order predictions beside the whole circuit's figures from the same run, which is the start-up
 bench's deck at a 100 ns ramp. The noise figures are from .noise (ngspice has no periodic noise
-analysis and its devices are silent in transient). The table is from TEST.
+analysis and its devices are silent in transient). The table is from one CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit bd1ca59 with ../shared beside it (2026-12-25), whose `signoff run signoff/trobi.toml` ended SIGNOFF PASS.
 
 | Corner | Model error, worst output (%) | Settling, model / circuit (us) | BGOOD, model / circuit (us) | k*R1*Ct (us) | TC (ppm/K) | Line (%/V) | Ratio sigma, model (%) | Noise at 1 kHz (pA/rtHz) | R1's share (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | not run | | | | | | | | |
-| ss_cold | not run | | | | | | | | |
-| ff_hot | not run | | | | | | | | |
-| ss_cold_rlow | not run | | | | | | | | |
-| ff_hot_rhigh | not run | | | | | | | | |
+| tt | 0.06837 | 1.003 / 0.8434 | 1.336 / 1.773 | 0.6822 | -1428 | 0.03487 | 0.3943 | 9.402 | 0.4382 |
+| ss_cold | 0.04352 | 0.8492 / 0.9804 | 1.438 / 2.172 | 0.8833 | -1257 | 0.06037 | 0.485 | 10.3 | 0.2426 |
+| ff_hot | 0.04069 | 1.221 / 1.082 | 1.299 / 1.685 | 0.5042 | -1685 | 0.1217 | 0.3226 | 8.576 | 0.8438 |
+| ss_cold_rlow | 0.0216 | 0.7129 / 0.8865 | 1.001 / 1.617 | 0.5356 | -1126 | 0.1735 | 0.427 | 12.62 | 0.2188 |
+| ff_hot_rhigh | 0.06975 | 1.489 / 1.05 | 1.795 / 2.192 | 0.8251 | -1828 | 0.1264 | 0.369 | 6.938 | 0.9446 |
 
 The start-up prediction is t_inject + ln(100) (tau_loop + tau_bank): the injector's charge into NX
 up to V_NX - VGS1, then the core loop's unity-gain frequency and the bank's bandwidth, both from AC
 runs of the blocks. The flag prediction adds k*R1*Ct to the start-up time to 5 %. The model does not
 hold the start-up's own release of SU or the flag's window logic, so its flag time is short of the
-circuit's by about 0.4 us.
+circuit's by 0.4 to 0.7 us.
 
 Records too long for CI go through the model (`make records`, results in doc/records/ with their
 commands):
@@ -195,8 +196,8 @@ commands):
 The benches load every output with the consumer that the IP is sized for. A sink drives the input
 mirror of a consumer, a pfet_01v8_lvt diode W=40 L=1 on the island's supply. A source drives an
 nfet_01v8 diode W=4 L=1 to VSS. With these loads, the least margin of any output's two stacked
-devices above VDS,sat(main) + VDS,sat(cascode) is 0.509 V (ff_hot, 1.62 V) (sat bench, 1.62, 1.8 and 1.98 V at
-every corner, from TEST). A consumer whose input sits further from the rail than these diodes must
+devices above VDS,sat(main) + VDS,sat(cascode) is 0.509 V, at ff_hot, 1.62 V (sat bench at 1.62, 1.8 and
+1.98 V at every corner, in the CI run of section 4). A consumer whose input sits further from the rail than these diodes must
 keep that margin. Every output is a high-impedance current: a consumer must never pull a sink below
 its compliance or a source above it, and no output may be left open while its value matters.
 

@@ -65,7 +65,8 @@ at which a row is judged; typ is the tt corner at 1.8 V and 27 C. The columns be
 from @run@, in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
 layouts (capacitance only) and trobi_pd and trobi_bgood from their netlists with estimated wire
 loads. The last column is the same row on the schematic of every block, from
-`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner.
+`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner, run on commit 01db363,
+whose netlists and benches the later commits change only in their comments and column layout.
 
 ### 4.1 Output current
 
@@ -119,7 +120,7 @@ The start-up prediction is t_inject + ln(100) (tau_loop + tau_bank): the injecto
 up to V_NX - VGS1, then the core loop's unity-gain frequency and the bank's bandwidth, both from AC
 runs of the blocks. The flag prediction adds k*R1*Ct to the start-up time to 5 %. The model does not
 hold the start-up's own release of SU or the flag's window logic, so its flag time is short of the
-circuit's by about 0.4 us.
+circuit's by 0.4 to 0.7 us.
 
 Records too long for CI go through the model (`make records`, results in doc/records/ with their
 commands):
@@ -135,8 +136,8 @@ commands):
 The benches load every output with the consumer that the IP is sized for. A sink drives the input
 mirror of a consumer, a pfet_01v8_lvt diode W=40 L=1 on the island's supply. A source drives an
 nfet_01v8 diode W=4 L=1 to VSS. With these loads, the least margin of any output's two stacked
-devices above VDS,sat(main) + VDS,sat(cascode) is @compliance@ (sat bench, 1.62, 1.8 and 1.98 V at
-every corner, from @run@). A consumer whose input sits further from the rail than these diodes must
+devices above VDS,sat(main) + VDS,sat(cascode) is @compliance@ (sat bench at 1.62, 1.8 and
+1.98 V at every corner, in the CI run of section 4). A consumer whose input sits further from the rail than these diodes must
 keep that margin. Every output is a high-impedance current: a consumer must never pull a sink below
 its compliance or a source above it, and no output may be left open while its value matters.
 
