@@ -51,7 +51,7 @@ def sim(corner, temps, supplies):
                "--at", "vdd=" + ",".join(f"{v:g}" for v in supplies)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
     runs, failures = [], []
-    for folder in sorted(glob.glob(os.path.join(RUNS, f"{corner}_*"))):
+    for folder in sorted(glob.glob(os.path.join(RUNS, f"{corner}_temp_*"))):
         try:
             with open(os.path.join(folder, "model_parameters.json"), encoding="utf-8") as f:
                 record = json.load(f)
