@@ -190,3 +190,9 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   inversion and its current falls to nanoamperes. Fix: the integral ends at V_NX - VGS1, where MN2
   reaches its running VGS with NY still low and the loop takes over (0.69 to 1.45 us over the five
   corners on the schematic, against 0.81 to 1.06 us in the whole circuit).
+- **The start_sense_on_pc fault went uncaught in a CI run of 6f4dd8d.** At ss_cold and one other
+  corner the faulted circuit's output ended at about -37 pA, and the model bench, which took its
+  error against the transistors' figure, refused that value and gave no figure instead of a miss.
+  Fix: the error is taken against the model's figure, so an output that is off reads 100 %, and the
+  whole circuit's currents are compared even when it has no running reference (CI run of bd1ca59:
+  faults 4 of 4).
