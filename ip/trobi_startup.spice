@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* trobi_startup.spice: start-up injector, cut off by the core's current
+* trobi_startup.spice: start-up injector, cut off by MN1's current
 * ------------------------------------------------------------------------------------------------
 * VDD is the block's own supply pin (VDDSU in trobi_nets), so that its current can be measured
 * apart.
@@ -7,38 +7,52 @@
 
 .subckt trobi_startup VDD VSS PDI PDB PC NX NY SU NG PGB PCB
 
-* --- Pull-up stack ------------------------------------------------------------------------------
-* Twelve lvt devices in series from VDD to SB, gates on NX. With the core off NX is at VSS and the
-* stack conducts at full VSG, so no zero-current state survives at DC. Once the core runs NX sits
-* about 1 V up, and the stack's current falls to 0.01 to 29 nA over every corner, supply and
-* temperature (dc bench).
-XST1  ST1  NX  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST2  ST2  NX  ST1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST3  ST3  NX  ST2  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST4  ST4  NX  ST3  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST5  ST5  NX  ST4  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST6  ST6  NX  ST5  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST7  ST7  NX  ST6  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST8  ST8  NX  ST7  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST9  ST9  NX  ST8  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST10 ST10 NX  ST9  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST11 ST11 NX  ST10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XST12 SB   NX  ST11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* --- Detector -----------------------------------------------------------------------------------
+* D is high while MN1's current is short. MS3, a tenth of MN1 on NY, pulls D down against a pull-up
+* that no core node can hold off, so the threshold sits at ten times the pull-up's current on MN1.
 
-* --- Power-down switch and storage --------------------------------------------------------------
-* MSW is high VT, to keep its off leakage well under 1 nA at ff_hot. MPRE charges CSB to VDD in
-* power-down, and on release CSB's charge lifts SU to about 0.75 VDD whatever the power-down's
-* length. MPRE is standard VT, because an lvt precharge leaks into SB, and so through MS3, at
-* ff_hot.
-XMSW  SU   PDI SB   VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMPRE SB   PDB VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XCSB  VDD  SB           sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4
-XCSU  VDD  SU           sky130_fd_pr__cap_mim_m3_1  w=7.5  l=7.5
-XMSPD SU   PDI VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Pull-up, twelve long PMOS with gates on VSS
+* 26 nA at ss, -40 C, 1.62 V to 80 nA at ff, -40 C, 1.98 V: the threshold on MN1 is 0.26 to
+* 0.8 uA, above MN1's 2 pA to 10 nA in every off or partial state and below half its least running
+* current.
+XPU1  PU1  VSS VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU2  PU2  VSS PU1  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU3  PU3  VSS PU2  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU4  PU4  VSS PU3  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU5  PU5  VSS PU4  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU6  PU6  VSS PU5  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU7  PU7  VSS PU6  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU8  PU8  VSS PU7  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU9  PU9  VSS PU8  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU10 PU10 VSS PU9  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU11 PU11 VSS PU10 VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPU12 D    VSS PU11 VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* --- Cut-off ------------------------------------------------------------------------------------
-* MN1 copy on NY, pulls SU low
-XMS3  SU   NY  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=10   l=2    nf=1 ad=2.9    as=2.9    pd=20.58 ps=20.58
+* MN1 copy, a tenth
+XMS3  D    NY  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* Supply coupling, about 35 fF
+* D follows a supply ramp or the return from a dip, so that the pull-up's microseconds never
+* delay a start. MS3 takes it back down in tens of ns if the core kept running.
+XCD   VDD  D            sky130_fd_pr__cap_mim_m3_1  w=4    l=4
+
+* Precharge in power-down
+* D is set high by any power-down of 2 ns or more, so that every release restarts the core
+* whatever state the pulse left.
+XMPP  D    PDB VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* --- SU driver ----------------------------------------------------------------------------------
+* Inverter, tripping low
+* A weak PMOS puts the trip near an NMOS threshold, which the coupled step of a 0.4 V supply
+* return still crosses. L=4 keeps the crowbar current of a slow D to about a microamp.
+XIDP  DN   D   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XIDN  DN   D   VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* SU = NOR(DN, PDI), held low in power-down
+XSP1  SUM  DN  VDD  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XSP2  SU   PDI SUM  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XSN1  SU   DN  VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XSN2  SU   PDI VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * --- Injectors ----------------------------------------------------------------------------------
 * MS1 only sources, so that MN1 can pull NX to its own level once the loop takes over; a pull-down
@@ -51,14 +65,6 @@ XMS2  PC   SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58  
 * because a pull-down on PGB drives the sources far above their final current.
 XMK1  VDD  SU  NG   VSS sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMK3  PCB  SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-
-* --- SU latch -----------------------------------------------------------------------------------
-* The inverter trips near an NMOS threshold (0.54 to 0.65 V over corners), below what CSU alone
-* leaves on SU after a supply collapse at ss_cold. MLU then holds SU high with 0.76 to 2.4 uA until
-* MS3, at least four times stronger, pulls it down as the core comes up.
-XMLN  SUN  SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMLP  SUN  SU  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMLU  SU   SUN VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * No wire loads here: the extracted layout carries them
 .ends trobi_startup
