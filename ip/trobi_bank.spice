@@ -80,11 +80,12 @@ XSRC2_U2 SRC2  PCB PGB VDD PXS22 trobi_bank_pu
 * Source pull-downs, gate PDI
 * In power-down each pulls its source unit's PX to VSS. With PGB at VDD the lvt mains still leak at
 * ff_hot; with PX at VSS that leak goes to VSS, and the cascode (gate at VDD, source at VSS) is hard
-* off. Standard VT at minimum width, so that they leak only picoamps into PX while running.
-XSW11    PXS11 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XSW12    PXS12 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XSW21    PXS21 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XSW22    PXS22 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* off. Standard VT at minimum width, so that they leak only picoamps into PX while running. L=4 takes
+* PX down over a few ns, so that the cascodes' channel charge leaves the pins slowly.
+XSW11    PXS11 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XSW12    PXS12 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XSW21    PXS21 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XSW22    PXS22 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * --- PCB generator ------------------------------------------------------------------------------
 * Quarter-width main on NG, about 1.25 uA from the diode MPB

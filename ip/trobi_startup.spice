@@ -61,10 +61,22 @@ XMS1  VDD  SU  NX   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  nf=1 ad=0.58  
 XMS2  PC   SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * Rail kicks
-* MK1 follows SU onto NG, and MK3 opens the PGB diode's cascodes. PGB itself is not kicked,
+* MK1 follows SUK onto NG, and MK3 opens the PGB diode's cascodes. PGB itself is not kicked,
 * because a pull-down on PGB drives the sources far above their final current.
-XMK1  VDD  SU  NG   VSS sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMK1  VDD  SUK NG   VSS sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMK3  PCB  SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* --- NG kick level -------------------------------------------------------------------------------
+* SUK sits one MK1 and one sink-unit VGS above VSS, so that the kick stops NG near its running level
+* at every corner. A kick that followed SU itself overshot by 165 % at ff_hot_rhigh.
+* MKF, a few microamps from SU
+XMKF  SUK  VSS SU   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* MK1's twin
+XMKD1 SUK  SUK KM   VSS sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* Sink unit's density, W/L = 1
+XMKD2 KM   KM  VSS  VSS sky130_fd_pr__nfet_01v8     w=6    l=2    nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58
+* Off while the core runs
+XMKN  SUK  DN  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * No wire loads here: the extracted layout carries them
 .ends trobi_startup

@@ -95,6 +95,20 @@ def test_lead_takes_first_rise_at_or_after_t_begin():
     assert tm.flag_us(t, low, vdd, 2.5e-6) == pytest.approx(2.5)
 
 
+def test_lead_with_the_flag_high_throughout():
+    # A PD pulse that the input buffer filters: BGOOD never drops after t_begin = 2 us
+    t = np.linspace(0, 5e-6, 501)
+    vdd = np.full_like(t, 1.8)
+    bgood = np.where(t > 0.505e-6, 1.8, 0.0)
+    out = {o: np.full_like(t, 10e-6) for o in tm.OUTPUTS}
+    fin = {o: 10e-6 for o in tm.OUTPUTS}
+    assert tm.flag_lead_us(t, out, fin, bgood, vdd, 2e-6, 2.5e-6) == pytest.approx(2.0, abs=1e-9)
+    # snk2 sags 10 % from 3 us to 3.5 us under the high flag: the lead is negative
+    out["snk2"] = np.where((t > 3e-6) & (t < 3.5e-6), 9e-6, 10e-6)
+    lead = tm.flag_lead_us(t, out, fin, bgood, vdd, 2e-6, 2.5e-6)
+    assert lead == pytest.approx(2.0 - 3.5, abs=0.011)
+
+
 def test_window_mean_is_a_time_mean_of_the_last_half_microsecond():
     t = np.array([0, 1.0, 1.5, 1.6, 2.0]) * 1e-6
     y = np.array([5, 5, 9, 9.2, 10]) * 1e-6  # 9 -> 10 uA ramp over the last 0.5 us
