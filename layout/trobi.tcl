@@ -52,8 +52,12 @@ proc device {type w l {nf 1}} {
     select area polycont
     set strip [lindex [select bbox] 3]
     select clear
+    select area locali
+    set ring [select bbox]
+    select clear
     set devices($name) [dict create w $w l $l nf $nf \
-        gate [expr {$strip * 0.005 - $w / 2.0 - 0.085}] pitch [expr {$l + 0.29}]]
+        gate [expr {$strip * 0.005 - $w / 2.0 - 0.085}] pitch [expr {$l + 0.29}] \
+        ring_x [expr {[lindex $ring 2] * 0.005 - 0.085}] ring_y [expr {[lindex $ring 3] * 0.005 - 0.085}]]
     return $name
 }
 
@@ -106,6 +110,19 @@ proc column_to_ring {name x y k} {
     set half [expr {min(0.5, [dict get $d w] / 4.0)}]
     rect locali [expr {$xc - $out * 0.06}] [expr {$y - $half}] \
         [expr {$xc + $out * 0.6}] [expr {$y + $half}]
+}
+
+# Guard ring to a rail track, from its left corner on side 1 (top) or -1 (bottom)
+proc ring_to {name x y side y_to} {
+    global devices
+    set d $devices($name)
+    set xr [expr {$x - [dict get $d ring_x]}]
+    set yr [expr {$y + $side * [dict get $d ring_y]}]
+    rect viali [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xr - 0.115}] [expr {$yr - 0.145}] [expr {$xr + 0.115}] [expr {$yr + 0.145}]
+    vwire metal1 $xr $yr $y_to
+    via1 $xr $y_to
+    return $xr
 }
 
 # Dummy gate and columns to the guard ring
@@ -162,15 +179,20 @@ proc spine {x keys} {
 }
 
 # Port label at a track's left end
-proc pin {key} {
+# A port that reaches no device keeps a short met2 stub. With port 0 the label only names the net.
+proc pin {key {port 1}} {
     global tracks
+    if {[llength [dict get $tracks($key) xs]] == 0} {
+        track_at $key 3.0
+        track_at $key 5.0
+    }
     set t $tracks($key)
     set x [lindex [lsort -real [dict get $t xs]] 0]
     set half [expr {[dict get $t width] / 2.0}]
     set y [dict get $t y]
     rect metal2 [expr {$x - 0.6}] [expr {$y - $half}] [expr {$x + 0.4}] [expr {$y + $half}]
     label [dict get $t net] c metal2
-    port make
+    if {$port} {port make}
 }
 
 # --- trobi_bank ---------------------------------------------------------------------------------
@@ -405,35 +427,40 @@ proc draw_bank {} {
 # --- trobi_startup ------------------------------------------------------------------------------
 
 proc draw_startup {} {
-    # Sizes
-    set stack_w 0.42;  set stack_l 20;  set stack_n 12
-    set ms3_w   10;    set ms3_l   2
-    set sw_w    1;     set sw_l    0.5
-    set inj_w   2;     set inj_l   0.5
-    set mk1_w   4;     set mk1_l   0.5
-    set mlp_w   0.42;  set mlp_l   2
-    set mlu_w   0.42;  set mlu_l   8
-    set csb_w   22.4
-    set csu_w   7.5
-    set stack_pitch 2.8
-
-    set stack [device sky130_fd_pr__pfet_01v8_lvt $stack_w $stack_l]
-    set ms3   [device sky130_fd_pr__nfet_01v8_lvt $ms3_w $ms3_l]
-    set ms1   [device sky130_fd_pr__nfet_01v8_lvt $inj_w $inj_l]
-    set nsw   [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
-    set ninj  [device sky130_fd_pr__nfet_01v8 $inj_w $inj_l]
-    set mk1   [device sky130_fd_pr__nfet_01v8 $mk1_w $mk1_l]
-    set msw   [device sky130_fd_pr__pfet_01v8_hvt $sw_w $sw_l]
-    set mpre  [device sky130_fd_pr__pfet_01v8 $sw_w $sw_l]
-    set mlp   [device sky130_fd_pr__pfet_01v8 $mlp_w $mlp_l]
-    set mlu   [device sky130_fd_pr__pfet_01v8 $mlu_w $mlu_l]
-    foreach {cap w} [list csb $csb_w csu $csu_w] {
-        set cell($cap) [string map {. p} "cap_mim_m3_1_w${w}_l${w}"]
-        load $cell($cap) -silent
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    # Devices, left to right in each row: name type w l gate drain source
+    # The pull-up stack is drawn apart, turned to run its length up the row.
+    set stack_w 0.42;  set stack_l 20;  set stack_n 12;  set stack_pitch 2.8
+    set cd_w    4
+    set pmos {
+        MPP  sky130_fd_pr__pfet_01v8     1    0.5  PDB  D    VDD
+        MIDP sky130_fd_pr__pfet_01v8     0.42 4    D    DN   VDD
+        MSP1 sky130_fd_pr__pfet_01v8     2    0.5  DN   SUM  VDD
+        MSP2 sky130_fd_pr__pfet_01v8     2    0.5  PDI  SU   SUM
     }
+    set nmos {
+        MS3  sky130_fd_pr__nfet_01v8_lvt 1    2    NY   D    VSS
+        MIDN sky130_fd_pr__nfet_01v8     1    1    D    DN   VSS
+        MSN1 sky130_fd_pr__nfet_01v8     1    0.5  DN   SU   VSS
+        MSN2 sky130_fd_pr__nfet_01v8     1    0.5  PDI  SU   VSS
+        MS1  sky130_fd_pr__nfet_01v8_lvt 2    0.5  SU   VDD  NX
+        MS2  sky130_fd_pr__nfet_01v8     2    0.5  SU   PC   VSS
+        MK1  sky130_fd_pr__nfet_01v8     4    0.5  SU   VDD  NG
+        MK3  sky130_fd_pr__nfet_01v8     2    0.5  SU   PCB  VSS
+    }
+
+    set stack [device sky130_fd_pr__pfet_01v8 $stack_w $stack_l]
+    set nw_max 0
+    foreach row {pmos nmos} {
+        foreach {label type w l gate drain source} [set $row] {
+            set dev($label) [device $type $w $l]
+            if {$row eq "nmos"} {set nw_max [expr {max($nw_max, $w)}]}
+        }
+    }
+    set cd [string map {. p} "cap_mim_m3_1_w${cd_w}_l${cd_w}"]
+    load $cd -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cd_w l $cd_w]]
     load trobi_startup -silent
 
     # Vias to the MIM plates
@@ -450,29 +477,29 @@ proc draw_startup {} {
 
     # Row heights and tracks, NMOS row at 0, PMOS row at y_p
     set y_n 0
-    set y_p 27.5
-    set y [expr {-$ms3_w / 2 - 2.0}]
-    foreach net {SU NY PDI PGB} {
+    set y [expr {-$nw_max / 2.0 - 2.0}]
+    foreach net {SU PDI DN D NY PGB} {
         track G.$net $net $y
         set y [expr {$y - 0.8}]
     }
-    track A.VSS VSS 7.2 1.0
-    set y 8.2
-    foreach net {SU NX PC NG PCB SUN SB} {
+    set y [expr {$nw_max / 2.0 + 2.6}]
+    track A.VSS VSS $y 1.0
+    set y [expr {$y + 1.0}]
+    foreach net {D DN SU SUM NX PC NG PCB} {
         track A.$net $net $y
         set y [expr {$y + 0.8}]
     }
     track A.VDD VDD [expr {$y + 0.2}] 1.0
-    track S.NX NX $y_p
+    set y_p [expr {$y + 13.5}]
+    track S.VSS VSS $y_p
     set y [expr {$y_p + 3.0}]
-    foreach net {PDI PDB SU SUN} {
+    foreach net {PDB D DN PDI} {
         track T.$net $net $y
         set y [expr {$y + 0.8}]
     }
 
-    # Stack, turned to run its 20 um length up the row
-    # Gates on NX run along the middle. The series joins alternate between the top and bottom ends,
-    # so that each is a short jumper.
+    # Pull-up stack, gates on VSS along the middle
+    # The series joins alternate between the top and bottom ends, so that each is a short jumper.
     set half [expr {[dict get $::devices($stack) pitch] / 2.0}]
     for {set k 0} {$k < $stack_n} {incr k} {
         set x [expr {$k * $stack_pitch}]
@@ -481,103 +508,96 @@ proc draw_startup {} {
         set xg [expr {$x + $stack_w / 2.0 + [dict get $::devices($stack) gate]}]
         rect viali [expr {$xg - 0.085}] [expr {$y_p - 0.085}] [expr {$xg + 0.085}] [expr {$y_p + 0.085}]
         via1 $xg $y_p
-        track_at S.NX $xg
+        track_at S.VSS $xg
         if {$k < $stack_n - 1} {
             set side [expr {$k % 2 ? -1 : 1}]
             hwire metal1 [expr {$y_p + $side * $half}] $x [expr {$x + $stack_pitch}] 0.23
         }
     }
     set x_last [expr {($stack_n - 1) * $stack_pitch}]
-    foreach {x key} [list 0 A.VDD $x_last A.SB] {
+    foreach {x key} [list 0 A.VDD $x_last A.D] {
         vwire metal1 $x [expr {$y_p - $half}] [track_y $key]
         via1 $x [track_y $key]
         track_at $key $x
     }
 
-    # Small PMOS right of the stack
-    set x [expr {$x_last + 3.0}]
-    foreach {dev gate drain source} [list \
-            $msw  PDI SU  SB \
-            $mpre PDB SB  VDD \
-            $mlp  SU  SUN VDD \
-            $mlu  SUN SU  VDD] {
-        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
-        set x [expr {$x + $half_cell}]
-        place $dev $x $y_p
-        gate_to $dev $x $y_p 1 [track_y T.$gate]
-        track_at T.$gate $x
-        if {$source eq "VDD"} {column_to_ring $dev $x $y_p 0}
-        column_to $dev $x $y_p 0 -1 [track_y A.$source]
-        track_at A.$source [column $dev $x 0]
-        column_to $dev $x $y_p 1 -1 [track_y A.$drain]
-        track_at A.$drain [column $dev $x 1]
-        set x [expr {$x + $half_cell + 1.0}]
+    # Stack rings to VDD at both ends
+    # The rings overlap along the row, so one tie a side serves them all.
+    set ring_x [dict get $::devices($stack) ring_x]
+    set ring_y [dict get $::devices($stack) ring_y]
+    foreach x [list [expr {-$ring_y}] [expr {$x_last + $ring_y}]] {
+        set yr [expr {$y_p - $ring_x}]
+        rect viali [expr {$x - 0.085}] [expr {$yr - 0.085}] [expr {$x + 0.085}] [expr {$yr + 0.085}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yr - 0.145}] [expr {$x + 0.115}] [expr {$yr + 0.145}]
+        vwire metal1 $x $yr [track_y A.VDD]
+        via1 $x [track_y A.VDD]
+        track_at A.VDD $x
     }
-    set x_pmos_end $x
+
+    # Device rows
+    # Columns run to the A tracks between the rows, gates away from them. A ring whose device has
+    # its source off the rail gets a tie of its own.
+    set x_nmos_end 0
+    foreach {row y0 side x rail} [list pmos $y_p -1 [expr {$x_last + $ring_y + 2.0}] VDD \
+                                        nmos $y_n  1 3.0 VSS] {
+        set gates [expr {$side > 0 ? "G" : "T"}]
+        foreach {label type w l gate drain source} [set $row] {
+            set name $dev($label)
+            set half_cell [expr {[dict get $::devices($name) ring_x] + 0.4}]
+            set x [expr {$x + $half_cell}]
+            place $name $x $y0
+            gate_to $name $x $y0 [expr {-$side}] [track_y $gates.$gate]
+            track_at $gates.$gate $x
+            if {$source eq $rail} {
+                column_to_ring $name $x $y0 0
+            } else {
+                track_at A.$rail [ring_to $name $x $y0 $side [track_y A.$rail]]
+            }
+            column_to $name $x $y0 0 $side [track_y A.$source]
+            track_at A.$source [column $name $x 0]
+            column_to $name $x $y0 1 $side [track_y A.$drain]
+            track_at A.$drain [column $name $x 1]
+            set x [expr {$x + $half_cell}]
+        }
+        set x_end($row) $x
+    }
 
     # One n-well over every PMOS device
-    rect nwell -2.0 [expr {$y_p - $half - 1.3}] [expr {$x_pmos_end - 0.2}] [expr {$y_p + $half + 1.3}]
+    rect nwell [expr {-$ring_y - 1.0}] [expr {$y_p - $ring_x - 1.0}] \
+        [expr {$x_end(pmos) + 0.8}] [expr {$y_p + $ring_x + 1.0}]
 
-    # NMOS row under the stack, clear of its end columns
-    set x 3.0
-    foreach {dev gate drain source} [list \
-            $ms3  NY  SU  VSS \
-            $nsw  PDI SU  VSS \
-            $ms1  SU  VDD NX \
-            $ninj SU  PC  VSS \
-            $mk1  SU  VDD NG \
-            $ninj SU  PCB VSS \
-            $ninj SU  SUN VSS] {
-        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
-        set x [expr {$x + $half_cell}]
-        place $dev $x $y_n
-        gate_to $dev $x $y_n -1 [track_y G.$gate]
-        track_at G.$gate $x
-        if {$source eq "VSS"} {column_to_ring $dev $x $y_n 0}
-        column_to $dev $x $y_n 0 1 [track_y A.$source]
-        track_at A.$source [column $dev $x 0]
-        column_to $dev $x $y_n 1 1 [track_y A.$drain]
-        track_at A.$drain [column $dev $x 1]
-        set x [expr {$x + $half_cell + 1.0}]
-    }
+    # CD over the stack
+    # Top plate (met4) on VDD, bottom plate (met3) tabbed down to D. The vias sit off the plate,
+    # clear of the MIM layer.
+    set x_cap [expr {$x_last / 2.0}]
+    box values 0 0 0 0
+    getcell $cd child 0 0 parent [um $x_cap] [um $y_p]
+    set xb [expr {$x_cap - 1.2}]
+    vwire metal3 $xb [track_y A.D] [expr {$y_p - $cd_w / 2.0}] 0.6
+    apply $via2 $xb [track_y A.D]
+    track_at A.D $xb
+    set xt [expr {$x_cap + 0.8}]
+    vwire metal4 $xt [track_y A.VDD] [expr {$y_p - $cd_w / 2.0 + 1.0}] 0.6
+    apply $via3 $xt [track_y A.VDD]
+    rect metal3 [expr {$xt - 0.25}] [expr {[track_y A.VDD] - 0.25}] \
+        [expr {$xt + 1.05}] [expr {[track_y A.VDD] + 0.25}]
+    apply $via2 [expr {$xt + 0.8}] [track_y A.VDD]
+    track_at A.VDD [expr {$xt + 0.8}]
 
-    # MIM capacitors over the PMOS row
-    # Top plate (met4) on VDD, bottom plate (met3) tabs down to the tracks. The vias sit off the
-    # plates, clear of the MIM layer.
-    foreach {cap w x_cap net x_bottom x_top} [list \
-            csb $csb_w [expr {$x_last / 2.0}]      SB -6.0 2.0 \
-            csu $csu_w [expr {$x_pmos_end - 6.0}] SU -2.0 0.5] {
-        box values 0 0 0 0
-        getcell $cell($cap) child 0 0 parent [um $x_cap] [um $y_p]
-        set plate_bottom [expr {$y_p - $w / 2.0}]
-        set xb [expr {$x_cap + $x_bottom}]
-        vwire metal3 $xb [track_y A.$net] $plate_bottom 0.6
-        apply $via2 $xb [track_y A.$net]
-        track_at A.$net $xb
-        set xt [expr {$x_cap + $x_top}]
-        vwire metal4 $xt [track_y A.VDD] [expr {$y_p - $w / 2.0 + 1.0}] 0.6
-        apply $via3 $xt [track_y A.VDD]
-        rect metal3 [expr {$xt - 0.25}] [expr {[track_y A.VDD] - 0.25}] \
-            [expr {$xt + 1.05}] [expr {[track_y A.VDD] + 0.25}]
-        apply $via2 [expr {$xt + 0.8}] [track_y A.VDD]
-        track_at A.VDD [expr {$xt + 0.8}]
-    }
-
-    # Spines, NX left and gate nets right
-    spine -2.5 {S.NX A.NX}
-    set x [expr {$x_pmos_end + 2.0}]
-    foreach keys {{T.PDI G.PDI} {T.SU A.SU G.SU} {T.SUN A.SUN}} {
+    # Spines, stack gates left and gate nets right
+    spine [expr {-$ring_y - 1.6}] {S.VSS A.VSS}
+    set x [expr {max($x_end(pmos), $x_end(nmos)) + 1.0}]
+    foreach keys {{T.PDI G.PDI} {T.D A.D G.D} {T.DN A.DN G.DN} {A.SU G.SU}} {
         spine $x $keys
         set x [expr {$x + 1.2}]
     }
 
-    # PGB reaches no device here, so a met2 stub keeps it a port
-    track_at G.PGB 3.0
-    track_at G.PGB 5.0
-
-    # Pins
+    # Pins, then labels on the inner nets
     foreach key {A.VDD A.VSS G.PDI T.PDB A.PC A.NX G.NY A.SU A.NG G.PGB A.PCB} {
         pin $key
+    }
+    foreach key {A.D A.DN A.SUM} {
+        pin $key 0
     }
     draw_tracks
     gds write trobi_startup.gds
