@@ -29,6 +29,8 @@ layout:
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_bank.gds doc/layout_trobi_bank.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_startup.gds doc/layout_trobi_startup.png 800 600
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/trobi_core.gds doc/layout_trobi_core.png 500 760
+	$(PYTHON_EXE) layout/latchup.py build/layout/trobi_core.gds build/layout/trobi_startup.gds \
+	  build/layout/trobi_bank.gds
 
 # --- Tests and sign-off -------------------------------------------------------------------------
 pytest: build/.deps

@@ -61,6 +61,16 @@ proc device {type w l {nf 1}} {
     return $name
 }
 
+# Half sizes of the edit cell's guard ring, to the middle of its li
+proc ring_half {} {
+    box values -500um -500um 500um 500um
+    select clear
+    select area locali
+    set ring [select bbox]
+    select clear
+    return [list [expr {[lindex $ring 2] * 0.005 - 0.085}] [expr {[lindex $ring 3] * 0.005 - 0.085}]]
+}
+
 # Device cell placed at x y
 proc place {name x y} {
     box values 0 0 0 0
@@ -123,6 +133,11 @@ proc ring_to {name x y side y_to} {
     vwire metal1 $xr $yr $y_to
     via1 $xr $y_to
     return $xr
+}
+
+# Guard ring to a rail track by its key
+proc tie_ring {name x y side key} {
+    track_at $key [ring_to $name $x $y $side [track_y $key]]
 }
 
 # Dummy gate and columns to the guard ring
@@ -268,9 +283,11 @@ proc draw_bank {} {
         set xc [expr {$x + $offset}]
         place $nmain $x $y_nmain
         place $ncas $xc $y_ncas
+        tie_ring $ncas $xc $y_ncas -1 A.VSS
         if {$net eq "DUMMY"} {
             tie_dummy $nmain $x $y_nmain
             tie_dummy $ncas $xc $y_ncas
+            tie_ring $nmain $x $y_nmain 1 A.VSS
         } else {
             gate_to $nmain $x $y_nmain -1 [track_y G.NG]
             track_at G.NG $x
@@ -309,9 +326,11 @@ proc draw_bank {} {
         set xc [expr {$x + $offset}]
         place $pmain $x $y_pmain
         place $pcas $xc $y_pcas
+        tie_ring $pcas $xc $y_pcas 1 B.VDD
         if {$net eq "DUMMY"} {
             tie_dummy $pmain $x $y_pmain
             tie_dummy $pcas $xc $y_pcas
+            tie_ring $pmain $x $y_pmain -1 B.VDD
         } else {
             gate_to $pmain $x $y_pmain 1 [track_y T.PGB]
             track_at T.PGB $x
@@ -521,10 +540,17 @@ proc draw_startup {} {
         track_at $key $x
     }
 
-    # Stack rings to VDD at both ends
-    # The rings overlap along the row, so one tie a side serves them all.
+    # Stack rings joined on li across each gap, tied to VDD at both ends
     set ring_x [dict get $::devices($stack) ring_x]
     set ring_y [dict get $::devices($stack) ring_y]
+    for {set k 0} {$k < $stack_n - 1} {incr k} {
+        set x [expr {$k * $stack_pitch}]
+        foreach side {-1 1} {
+            set yr [expr {$y_p + $side * $ring_x}]
+            rect locali [expr {$x + $ring_y}] [expr {$yr - 0.085}] \
+                [expr {$x + $stack_pitch - $ring_y}] [expr {$yr + 0.085}]
+        }
+    }
     foreach x [list [expr {-$ring_y}] [expr {$x_last + $ring_y}]] {
         set yr [expr {$y_p - $ring_x}]
         rect viali [expr {$x - 0.085}] [expr {$yr - 0.085}] [expr {$x + 0.085}] [expr {$yr + 0.085}]
@@ -653,6 +679,7 @@ proc draw_core {} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $r1_w l $r1_l wmin $r1_w wmax $r1_w]]
+    lassign [ring_half] r1_ring_y r1_ring_x
     set cx    "cap_mim_m3_1_w${cx_w}_l${cx_l}"
     load $cx -silent
     box values 0 0 0 0
@@ -708,10 +735,12 @@ proc draw_core {} {
         set xc [expr {$x + $offset}]
         place $pmain $x $y_pmain
         place $pcas $xc $y_pcas
+        tie_ring $pcas $xc $y_pcas 1 B.VDD
         if {$unit eq "DUMMY"} {
             tie_dummy $pmain $x $y_pmain
             tie_dummy $pcas $xc $y_pcas
             apply $tie_columns $pcas $xc $y_pcas
+            tie_ring $pmain $x $y_pmain -1 B.VDD
         } else {
             set np [dict get $inner $unit]
             gate_to $pmain $x $y_pmain 1 [track_y T.PG]
@@ -803,6 +832,17 @@ proc draw_core {} {
     track_at R.NY [expr {$x_r1 - $end}]
     via1 [expr {$x_r1 - $end}] [track_y R.VSS]
     track_at R.VSS [expr {$x_r1 - $end}]
+
+    # R1's rings joined on li at both ends, tied to VSS on the left
+    foreach side {-1 1} {
+        vwire locali [expr {$x_r1 + $side * $r1_ring_x}] $y_r1 [expr {$y_r1 + 5 * $rpitch}] 0.17
+    }
+    set xr [expr {$x_r1 - $r1_ring_x}]
+    set yr [track_y R.VSS]
+    rect viali [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xr - 0.145}] [expr {$yr - 0.115}] [expr {$xr + 0.145}] [expr {$yr + 0.115}]
+    via1 $xr $yr
+    track_at R.VSS $xr
 
     # CX over the NMOS row
     # The bottom plate (met3) reaches VSS through a via2 at its right edge, clear of the MIM layer.
