@@ -210,6 +210,50 @@ proc pin {key {port 1}} {
     if {$port} {port make}
 }
 
+# Every column of a device to its guard ring on li, for a dummy of several fingers
+proc tie_columns {name x y} {
+    global devices
+    set d $devices($name)
+    set half [expr {min(0.5, [dict get $d w] / 4.0)}]
+    rect locali [expr {[column $name $x 0] - 0.085}] [expr {$y - $half}] \
+        [expr {[column $name $x [dict get $d nf]] + 0.085}] [expr {$y + $half}]
+}
+
+# Mirror unit, PMOS main over its cascode
+# MP1's unit, also drawn for MP2 and the bank's feed MPF so that all share one geometry. The main's
+# drain column drops onto the cascode's first column (the inner node, key np); the cascode's odd
+# columns are its drain. Keys name the tracks; np empty draws a dummy pair.
+proc mirror_unit {pmain pcas x y_pmain y_pcas pg pc vdd np drain} {
+    set xc [expr {$x + [column $pmain 0 1] - [column $pcas 0 0]}]
+    set nf [dict get $::devices($pcas) nf]
+    place $pmain $x $y_pmain
+    place $pcas $xc $y_pcas
+    tie_ring $pcas $xc $y_pcas 1 $vdd
+    if {$np eq ""} {
+        tie_dummy $pmain $x $y_pmain
+        tie_dummy $pcas $xc $y_pcas
+        tie_columns $pcas $xc $y_pcas
+        tie_ring $pmain $x $y_pmain -1 $vdd
+        return
+    }
+    gate_to $pmain $x $y_pmain 1 [track_y $pg]
+    track_at $pg $x
+    column_to_ring $pmain $x $y_pmain 0
+    column_to $pmain $x $y_pmain 0 -1 [track_y $vdd]
+    track_at $vdd [column $pmain $x 0]
+    column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
+    via1 [column $pmain $x 1] [track_y $np]
+    track_at $np [column $pmain $x 1]
+    gate_to $pcas $xc $y_pcas -1 [track_y $pc]
+    track_at $pc [column $pcas $xc 0]
+    track_at $pc [column $pcas $xc $nf]
+    for {set k 1} {$k <= $nf} {incr k} {
+        set key [expr {$k % 2 ? $drain : $np}]
+        column_to $pcas $xc $y_pcas $k 1 [track_y $key]
+        track_at $key [column $pcas $xc $k]
+    }
+}
+
 # --- trobi_bank ---------------------------------------------------------------------------------
 
 proc draw_bank {} {
@@ -218,8 +262,9 @@ proc draw_bank {} {
     set ncas_w  8;     set ncas_l  2
     set pmain_w 30;    set pmain_l 12
     set pcas_w  20;    set pcas_l  1
-    set feed_w  40;    set feed_l  2;    set feed_nf  4
-    set feedc_w 90;    set feedc_l 0.5;  set feedc_nf 8
+    set feed_w  10;    set feed_l  2
+    set feedc_w 11.25; set feedc_l 0.5;  set feedc_nf 2
+    set feed_pitch 5
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
     set sw_w    0.42;  set sw_l    0.5
@@ -235,8 +280,8 @@ proc draw_bank {} {
     set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
     set pmain [device sky130_fd_pr__pfet_01v8_lvt $pmain_w $pmain_l]
     set pcas  [device sky130_fd_pr__pfet_01v8_lvt $pcas_w $pcas_l]
-    set feed  [device sky130_fd_pr__pfet_01v8_lvt [expr {$feed_w / double($feed_nf)}] $feed_l $feed_nf]
-    set feedc [device sky130_fd_pr__pfet_01v8 [expr {$feedc_w / double($feedc_nf)}] $feedc_l $feedc_nf]
+    set feed  [device sky130_fd_pr__pfet_01v8_lvt $feed_w $feed_l]
+    set feedc [device sky130_fd_pr__pfet_01v8 $feedc_w $feedc_l $feedc_nf]
     set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
     set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
@@ -270,9 +315,9 @@ proc draw_bank {} {
     }
     track B.VDD VDD [expr {$y + 0.6}] 2.0
     set y_pmain [expr {$y + 1.6 + $pmain_w / 2 + 1.0}]
-    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / $feed_nf / 2}]
+    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / 2}]
     track T.PGB PGB [expr {$y_pmain + $pmain_w / 2 + 1.85}]
-    track T.PG  PG  [expr {$y_feed + $feed_w / $feed_nf / 2 + 1.85}]
+    track T.PG  PG  [expr {$y_feed + $feed_w / 2 + 1.85}]
 
     # NMOS rows, cascode over each main's drain column
     set x0 0
@@ -355,31 +400,19 @@ proc draw_bank {} {
     set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
 
     # Feed MPF/MPFC, then MPB, right of the PMOS units
-    # MPFC is drawn in fingers to fit the cascode row, and its sources meet MPF's drain on a met2
-    # stub where the source tracks have already ended.
-    set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_nf * ($feed_l + 0.29) / 2 + 4}]
-    set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
-    place $feed $x $y_feed
-    place $feedc $xc $y_pcas
+    # MP1's units between dummies, at the core's pitch. MPF's drain meets MPFC's sources on a met2
+    # track at B.SRC2's height, where the source tracks have already ended.
     track F.NPF NPF [track_y B.SRC2]
-    gate_to $feed $x $y_feed 1 [track_y T.PG]
-    for {set k 0} {$k < $feed_nf} {incr k} {
-        track_at T.PG [expr {[column $feed $x $k] + ($feed_l + 0.29) / 2}]
+    set x [expr {$xp_end + $pmain_l / 2 + 4}]
+    foreach unit {DUMMY MPF MPF MPF MPF DUMMY} {
+        set x [expr {$x + $feed_pitch}]
+        if {$unit eq "DUMMY"} {
+            mirror_unit $feed $feedc $x $y_feed $y_pcas T.PG G.PC B.VDD "" ""
+        } else {
+            mirror_unit $feed $feedc $x $y_feed $y_pcas T.PG G.PC B.VDD F.NPF B.NC
+        }
     }
-    column_to_ring $feed $x $y_feed 0
-    for {set k 0} {$k <= $feed_nf} {incr k} {
-        set key [expr {$k % 2 ? "F.NPF" : "B.VDD"}]
-        column_to $feed $x $y_feed $k -1 [track_y $key]
-        track_at $key [column $feed $x $k]
-    }
-    gate_to $feedc $xc $y_pcas -1 [track_y G.PC]
-    track_at G.PC [column $feedc $xc 0]
-    track_at G.PC [column $feedc $xc $feedc_nf]
-    for {set k 0} {$k <= $feedc_nf} {incr k} {
-        set key [expr {$k % 2 ? "B.NC" : "F.NPF"}]
-        column_to $feedc $xc $y_pcas $k 1 [track_y $key]
-        track_at $key [column $feedc $xc $k]
-    }
+    set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
     set x [expr {[column $feedc $xc $feedc_nf] + $mpb_l / 2 + 4}]
     place $mpb $x $y_pcas
     gate_to $mpb $x $y_pcas -1 [track_y G.PCB]
@@ -393,7 +426,7 @@ proc draw_bank {} {
 
     # One n-well over every PMOS device
     rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
-        [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / $feed_nf / 2) + 1.2}]
+        [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / 2) + 1.2}]
 
     # Source pull-downs, left of the n-well
     set x [expr {$xp0 - 12}]
@@ -632,7 +665,7 @@ proc draw_startup {} {
 # --- trobi_core ---------------------------------------------------------------------------------
 
 proc draw_core {} {
-    # Via stacks and dummy column tie
+    # Via stacks
     set via2 {{x y} {
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -642,13 +675,6 @@ proc draw_core {} {
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }}
-    set tie_columns {{name x y} {
-        global devices
-        set d $devices($name)
-        set half [expr {min(0.5, [dict get $d w] / 4.0)}]
-        rect locali [expr {[column $name $x 0] - 0.085}] [expr {$y - $half}] \
-            [expr {[column $name $x [dict get $d nf]] + 0.085}] [expr {$y + $half}]
     }}
 
     # Sizes
@@ -731,35 +757,14 @@ proc draw_core {} {
     set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
     set i 0
     foreach unit $punits {
-        set x [expr {$i * $ppitch}]
-        set xc [expr {$x + $offset}]
-        place $pmain $x $y_pmain
-        place $pcas $xc $y_pcas
-        tie_ring $pcas $xc $y_pcas 1 B.VDD
         if {$unit eq "DUMMY"} {
-            tie_dummy $pmain $x $y_pmain
-            tie_dummy $pcas $xc $y_pcas
-            apply $tie_columns $pcas $xc $y_pcas
-            tie_ring $pmain $x $y_pmain -1 B.VDD
+            set np ""
+            set key ""
         } else {
-            set np [dict get $inner $unit]
-            gate_to $pmain $x $y_pmain 1 [track_y T.PG]
-            track_at T.PG $x
-            column_to_ring $pmain $x $y_pmain 0
-            column_to $pmain $x $y_pmain 0 -1 [track_y B.VDD]
-            track_at B.VDD [column $pmain $x 0]
-            column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
-            via1 [column $pmain $x 1] [track_y B.$np]
-            track_at B.$np [column $pmain $x 1]
-            gate_to $pcas $xc $y_pcas -1 [track_y G.PC]
-            track_at G.PC [column $pcas $xc 0]
-            track_at G.PC [column $pcas $xc $mpc_nf]
-            for {set k 1} {$k <= $mpc_nf} {incr k} {
-                set key B.[expr {$k % 2 ? [dict get $drain $unit] : $np}]
-                column_to $pcas $xc $y_pcas $k 1 [track_y $key]
-                track_at $key [column $pcas $xc $k]
-            }
+            set np B.[dict get $inner $unit]
+            set key B.[dict get $drain $unit]
         }
+        mirror_unit $pmain $pcas [expr {$i * $ppitch}] $y_pmain $y_pcas T.PG G.PC B.VDD $np $key
         incr i
     }
     set x_pend [expr {($i - 1) * $ppitch}]
