@@ -82,9 +82,11 @@ def reach(diffusion, taps, dbu):
 
 
 def measure(gds):
+    # Flat, so that a net held inside one device cell (an untied ring) is seen at the top
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
+    top.flatten(-1, True)
     cell = top.name
     dbu = layout.dbu
 

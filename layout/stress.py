@@ -51,6 +51,7 @@ def fingers(gds):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
+    top.flatten(-1, True)
     dbu = layout.dbu
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = {name: l2n.make_layer(layout.layer(*gds_layer), name) for name, gds_layer in LAYERS.items()}

@@ -290,6 +290,7 @@ proc draw_bank {} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rnc_w l $rnc_l wmin $rnc_w wmax $rnc_w]]
+    lassign [ring_half] rnc_ring_y rnc_ring_x
     load trobi_bank -silent
 
     # Row heights and tracks, bottom to top
@@ -442,27 +443,50 @@ proc draw_bank {} {
         set x [expr {$x - 3}]
     }
 
-    # RNC under the NG diode units, along the row
+    # RNC under the NG diode units, along the row, between two dummies
+    # As R1's: the dummies' ends are tied on li to their rings, and the rings are joined on li at
+    # both ends and tied to VSS. NG and NC leave the active segments on met2, over the dummies.
     set end [expr {$rnc_l / 2 + 1.0}]
-    set y_upper [expr {[track_y G.NG] - 2.4}]
-    set y_lower [expr {$y_upper - 3.4}]
-    foreach y [list $y_upper $y_lower] {
+    set ring [expr {$rnc_l / 2 + 2.7}]
+    set ys {}
+    for {set k 0} {$k < 4} {incr k} {
+        set y [expr {[track_y G.NG] - 2.4 - $k * 3.4}]
+        lappend ys $y
         box values 0 0 0 0
         getcell $rnc 90 child 0 0 parent [um $xn_centre] [um $y]
+        if {$k == 0 || $k == 3} {
+            foreach side {-1 1} {
+                rect locali [expr {$xn_centre + $side * $end}] [expr {$y - 0.2}] \
+                    [expr {$xn_centre + $side * $ring}] [expr {$y + 0.2}]
+            }
+        }
     }
-    track R.NC NC [expr {$y_lower - 2.4}]
-    vwire metal1 [expr {$xn_centre + $end}] $y_upper [track_y G.NG] 0.3
-    via1 [expr {$xn_centre + $end}] [track_y G.NG]
-    track_at G.NG [expr {$xn_centre + $end}]
+    lassign $ys y_dummy y_upper y_lower y_bottom
+    track R.NC  NC  [expr {$y_bottom - 2.4}]
+    track R.VSS VSS [expr {$y_bottom - 3.2}]
+    set x [expr {$xn_centre + $end}]
+    via1 $x $y_upper
+    vwire metal2 $x $y_upper [track_y G.NG] 0.4
+    track_at G.NG $x
     vwire metal1 [expr {$xn_centre - $end}] $y_upper $y_lower 0.3
-    vwire metal1 [expr {$xn_centre + $end}] $y_lower [track_y R.NC] 0.3
-    via1 [expr {$xn_centre + $end}] [track_y R.NC]
-    track_at R.NC [expr {$xn_centre + $end}]
+    via1 $x $y_lower
+    vwire metal2 $x $y_lower [track_y R.NC] 0.4
+    track_at R.NC $x
+    foreach side {-1 1} {
+        vwire locali [expr {$xn_centre + $side * $rnc_ring_x}] $y_bottom $y_dummy 0.17
+    }
+    set x [expr {$xn_centre - $rnc_ring_x}]
+    set y [expr {$y_bottom - $rnc_ring_y}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    vwire metal1 $x $y [track_y R.VSS]
+    via1 $x [track_y R.VSS]
+    track_at R.VSS $x
 
     # Spines at the left end
     set x [expr {$x0 - $nmain_l / 2 - 3}]
     foreach keys {{G.NG A.NG} {R.NC G.NC B.NC} {A.PGB B.PGB T.PGB} {A.PCB G.PCB B.PCB}
-                  {A.VSS B.VSS}} {
+                  {R.VSS A.VSS B.VSS}} {
         spine $x $keys
         set x [expr {$x - 1.2}]
     }
@@ -743,7 +767,10 @@ proc draw_core {} {
     track A.VDD VDD [expr {$y + 0.1}] 0.8
     track G.PC  PC  [expr {$y + 1.2}]
     set dnwell_top [expr {$y_n + $well_h / 2.0 + 0.315}]
-    set y_pcas [expr {max([track_y G.PC] + 1.85, $dnwell_top + 5.2 + 1.2) + [edge $pcas 0 1]}]
+    # The cascode row's n-well starts above CX's plates, so that CX covers none of its units
+    set y_cx [expr {$y_n + 3}]
+    set cx_top [expr {$y_cx + $cx_l / 2.0 + 0.2}]
+    set y_pcas [expr {max([track_y G.PC] + 1.85, $dnwell_top + 5.2 + 1.2, $cx_top + 1.7) + [edge $pcas 0 1]}]
     set y [expr {$y_pcas + [edge $pcas 0 1] + 2.0}]
     foreach net {PG NX NP1 NP2} {
         track B.$net $net $y
@@ -779,7 +806,11 @@ proc draw_core {} {
         place $dev $x $y_n
         gate_to $dev $x $y_n -1 [track_y $gate]
         track_at $gate $x
-        if {$ring} {column_to_ring $dev $x $y_n 0}
+        if {$ring} {
+            column_to_ring $dev $x $y_n 0
+        } else {
+            tie_ring $dev $x $y_n 1 A.VSS
+        }
         column_to $dev $x $y_n 0 1 [track_y $source]
         track_at $source [column $dev $x 0]
         column_to $dev $x $y_n 1 1 [track_y $drain]
@@ -849,10 +880,9 @@ proc draw_core {} {
     via1 $xr $yr
     track_at R.VSS $xr
 
-    # CX over the NMOS row
+    # CX over the NMOS row, below the cascode row
     # The bottom plate (met3) reaches VSS through a via2 at its right edge, clear of the MIM layer.
     # The top plate (met4) leaves to the left on NX.
-    set y_cx [expr {$y_n + 3}]
     box values 0 0 0 0
     getcell $cx child 0 0 parent [um $x_cx] [um $y_cx]
     set xv [expr {$x_cx + $cx_w / 2.0}]

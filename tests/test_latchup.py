@@ -67,3 +67,18 @@ def test_wrong_kind(tmp_path):
     # An n-tap in its own well does not serve n-diffusion in the substrate
     with pytest.raises(latchup.Undecided):
         latchup.measure(write(tmp_path / "lu.gds", 5.0, net="VDD", implant="nsdm", well=True))
+
+
+def test_ring_in_device_cell(tmp_path):
+    # A ring inside a device cell, wired to nothing, is found as a net of its own
+    path = write(tmp_path / "lu.gds", 5.0)
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    device = layout.create_cell("device")
+    paint(layout, device, "tap", 0, 3, 1, 4)
+    paint(layout, device, "psdm", -0.2, 2.8, 1.2, 4.2)
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0, 0)))
+    layout.write(path)
+    with pytest.raises(latchup.Undecided):
+        latchup.measure(path)
