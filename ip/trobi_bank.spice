@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------------------------
 * Units are repeated instances, never m=, because the layout puts each array in a common-centroid
 * row with a dummy at each end.
-* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29), one finger
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W+0.29) a finger; devices of several fingers sum
+* their drawn columns, a shared column counted once
 
 * --- NMOS unit ----------------------------------------------------------------------------------
 .subckt trobi_bank_nu D NC NG VSS
@@ -32,8 +33,8 @@ XC D  PCB PX  VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1  nf=1 ad=5.8 as=5.8 pd=40
 * Feed, copies of MP1 and MP1C
 * MPFC is standard VT, so that it is off with PC clamped to VDD in power-down. MPF is the only bank
 * device on PG.
-XMPF     NPF   PG  VDD VDD       sky130_fd_pr__pfet_01v8_lvt w=40   l=2    nf=4 ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMPFC    NC    PC  NPF VDD       sky130_fd_pr__pfet_01v8     w=90   l=0.5  nf=8 ad=26.1   as=26.1   pd=180.58 ps=180.58
+XMPF     NPF   PG  VDD VDD       sky130_fd_pr__pfet_01v8_lvt w=40   l=2    nf=4 ad=11.6   as=11.6   pd=82.32  ps=82.32
+XMPFC    NC    PC  NPF VDD       sky130_fd_pr__pfet_01v8     w=90   l=0.5  nf=8 ad=13.05  as=26.1   pd=92.32  ps=184.64
 
 * RNC, two segments of R1's width
 * 104 squares against R1's 168, so that the drop VGS1*RNC/R1 = 0.34 V tracks the core. It holds the
