@@ -182,6 +182,19 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   MS2 (pulls PC down) with SU driven by a source, as trobi_startup does.
 - **MPFC 88 um wide instead of 90 (`signoff run signoff/trobi_bank.toml`, lvs).** Cause: Tcl's
   integer division of 90 by 8 fingers. Fix: the finger width is computed in floating point.
+- **Bank feed about 14 % weak on silicon as the kit models it (R8-8; `signoff sim signoff/trobi.toml
+  stress`, layout as of 57652ea: MPF/MP1 0.863 at tt, 0.833 at ss_cold, 0.886 at ff_hot).** Cause:
+  MPF was four fingers on one diffusion while MP1 is four single-finger units, so its inner fingers
+  carried sa and sb of 2.6 to 7.2 um against MP1's 0.29 um. No run saw it, because the schematic and
+  Magic's extraction leave sa = sb = 0. Fix: MPF and MPFC drawn from MP1's and MP1C's units by one
+  procedure, between dummies; the stress bench reads every finger's sa and sb from the GDS (all
+  ratios 1.0000 at five corners).
+- **Rings tied to nothing: cascodes, dummies, R1, the start-up stack, RNC and MNF (R8-9).** Cause:
+  only a device whose source is a rail had its ring joined to that column; Magic's latch-up rule
+  counts any contacted tap. The first cut of layout/latchup.py missed RNC's rings too, because it
+  read nets hierarchically and a ring that touches nothing stays a net of its own device cell.
+  Fix: a tie from each ring's corner to its rail track, li joins along the stack and the resistor
+  rings, and latchup.py reads the layout flat and fails on any tap without a labelled net.
 
 ## Model
 - **Start-up time 31 us at ss_cold_rlow and 37 us at ss_cold against 0.89 and 0.98 us in the whole
