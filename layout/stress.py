@@ -1,14 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # stress.py: mirror ratios with the drawn diffusion lengths
 # ------------------------------------------------------------------------------------------------
-"""Mirror ratios of core and bank with each finger's drawn sa and sb.
-
-Run as a command bench. Every gate finger of the two GDS files is found with its drawn sa and sb
-(gate edge to diffusion edge, each side) and its nets. A mirror's mains are the fingers on its gate
-net whose drain feeds a cascode; the cascode's other side names the branch. Each mirror is then
-simulated with its mains alone, the diode fed at its running current and every output held at the
-diode's VDS, once with sa and sb drawn and once with both at zero, as the other runs have them.
-"""
+"""Mirror ratios of core and bank with each finger's drawn sa and sb, as a command bench."""
 
 import os
 import re
@@ -138,6 +131,8 @@ def device(name, drain, gate, rail, finger, stress):
             f"sa={sa:.4g} sb={sb:.4g}")
 
 
+# Mains alone: the diode is fed its running current and every output held at the diode's VDS, so
+# that only the drawn geometry can part them. Each mirror runs with sa and sb drawn and at zero.
 def deck(header, mains):
     lines = ["* Trobi mirror stress bench, written by layout/stress.py", f".include {header}",
              "Vdd vdd 0 {vdd}"]
