@@ -52,9 +52,23 @@ proc device {type w l {nf 1}} {
     select area polycont
     set strip [lindex [select bbox] 3]
     select clear
+    select area locali
+    set ring [select bbox]
+    select clear
     set devices($name) [dict create w $w l $l nf $nf \
-        gate [expr {$strip * 0.005 - $w / 2.0 - 0.085}] pitch [expr {$l + 0.29}]]
+        gate [expr {$strip * 0.005 - $w / 2.0 - 0.085}] pitch [expr {$l + 0.29}] \
+        ring_x [expr {[lindex $ring 2] * 0.005 - 0.085}] ring_y [expr {[lindex $ring 3] * 0.005 - 0.085}]]
     return $name
+}
+
+# Half sizes of the edit cell's guard ring, to the middle of its li
+proc ring_half {} {
+    box values -500um -500um 500um 500um
+    select clear
+    select area locali
+    set ring [select bbox]
+    select clear
+    return [list [expr {[lindex $ring 2] * 0.005 - 0.085}] [expr {[lindex $ring 3] * 0.005 - 0.085}]]
 }
 
 # Device cell placed at x y
@@ -106,6 +120,24 @@ proc column_to_ring {name x y k} {
     set half [expr {min(0.5, [dict get $d w] / 4.0)}]
     rect locali [expr {$xc - $out * 0.06}] [expr {$y - $half}] \
         [expr {$xc + $out * 0.6}] [expr {$y + $half}]
+}
+
+# Guard ring to a rail track, from its left corner on side 1 (top) or -1 (bottom)
+proc ring_to {name x y side y_to} {
+    global devices
+    set d $devices($name)
+    set xr [expr {$x - [dict get $d ring_x]}]
+    set yr [expr {$y + $side * [dict get $d ring_y]}]
+    rect viali [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xr - 0.115}] [expr {$yr - 0.145}] [expr {$xr + 0.115}] [expr {$yr + 0.145}]
+    vwire metal1 $xr $yr $y_to
+    via1 $xr $y_to
+    return $xr
+}
+
+# Guard ring to a rail track by its key
+proc tie_ring {name x y side key} {
+    track_at $key [ring_to $name $x $y $side [track_y $key]]
 }
 
 # Dummy gate and columns to the guard ring
@@ -162,15 +194,64 @@ proc spine {x keys} {
 }
 
 # Port label at a track's left end
-proc pin {key} {
+# A port that reaches no device keeps a short met2 stub. With port 0 the label only names the net.
+proc pin {key {port 1}} {
     global tracks
+    if {[llength [dict get $tracks($key) xs]] == 0} {
+        track_at $key 3.0
+        track_at $key 5.0
+    }
     set t $tracks($key)
     set x [lindex [lsort -real [dict get $t xs]] 0]
     set half [expr {[dict get $t width] / 2.0}]
     set y [dict get $t y]
     rect metal2 [expr {$x - 0.6}] [expr {$y - $half}] [expr {$x + 0.4}] [expr {$y + $half}]
     label [dict get $t net] c metal2
-    port make
+    if {$port} {port make}
+}
+
+# Every column of a device to its guard ring on li, for a dummy of several fingers
+proc tie_columns {name x y} {
+    global devices
+    set d $devices($name)
+    set half [expr {min(0.5, [dict get $d w] / 4.0)}]
+    rect locali [expr {[column $name $x 0] - 0.085}] [expr {$y - $half}] \
+        [expr {[column $name $x [dict get $d nf]] + 0.085}] [expr {$y + $half}]
+}
+
+# Mirror unit, PMOS main over its cascode
+# MP1's unit, also drawn for MP2 and the bank's feed MPF so that all share one geometry. The main's
+# drain column drops onto the cascode's first column (the inner node, key np); the cascode's odd
+# columns are its drain. Keys name the tracks; np empty draws a dummy pair.
+proc mirror_unit {pmain pcas x y_pmain y_pcas pg pc vdd np drain} {
+    set xc [expr {$x + [column $pmain 0 1] - [column $pcas 0 0]}]
+    set nf [dict get $::devices($pcas) nf]
+    place $pmain $x $y_pmain
+    place $pcas $xc $y_pcas
+    tie_ring $pcas $xc $y_pcas 1 $vdd
+    if {$np eq ""} {
+        tie_dummy $pmain $x $y_pmain
+        tie_dummy $pcas $xc $y_pcas
+        tie_columns $pcas $xc $y_pcas
+        tie_ring $pmain $x $y_pmain -1 $vdd
+        return
+    }
+    gate_to $pmain $x $y_pmain 1 [track_y $pg]
+    track_at $pg $x
+    column_to_ring $pmain $x $y_pmain 0
+    column_to $pmain $x $y_pmain 0 -1 [track_y $vdd]
+    track_at $vdd [column $pmain $x 0]
+    column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
+    via1 [column $pmain $x 1] [track_y $np]
+    track_at $np [column $pmain $x 1]
+    gate_to $pcas $xc $y_pcas -1 [track_y $pc]
+    track_at $pc [column $pcas $xc 0]
+    track_at $pc [column $pcas $xc $nf]
+    for {set k 1} {$k <= $nf} {incr k} {
+        set key [expr {$k % 2 ? $drain : $np}]
+        column_to $pcas $xc $y_pcas $k 1 [track_y $key]
+        track_at $key [column $pcas $xc $k]
+    }
 }
 
 # --- trobi_bank ---------------------------------------------------------------------------------
@@ -181,8 +262,9 @@ proc draw_bank {} {
     set ncas_w  8;     set ncas_l  2
     set pmain_w 30;    set pmain_l 12
     set pcas_w  20;    set pcas_l  1
-    set feed_w  40;    set feed_l  2;    set feed_nf  4
-    set feedc_w 90;    set feedc_l 0.5;  set feedc_nf 8
+    set feed_w  10;    set feed_l  2
+    set feedc_w 11.25; set feedc_l 0.5;  set feedc_nf 2
+    set feed_pitch 5
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
     set sw_w    0.42;  set sw_l    0.5
@@ -198,8 +280,8 @@ proc draw_bank {} {
     set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
     set pmain [device sky130_fd_pr__pfet_01v8_lvt $pmain_w $pmain_l]
     set pcas  [device sky130_fd_pr__pfet_01v8_lvt $pcas_w $pcas_l]
-    set feed  [device sky130_fd_pr__pfet_01v8_lvt [expr {$feed_w / double($feed_nf)}] $feed_l $feed_nf]
-    set feedc [device sky130_fd_pr__pfet_01v8 [expr {$feedc_w / double($feedc_nf)}] $feedc_l $feedc_nf]
+    set feed  [device sky130_fd_pr__pfet_01v8_lvt $feed_w $feed_l]
+    set feedc [device sky130_fd_pr__pfet_01v8 $feedc_w $feedc_l $feedc_nf]
     set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
     set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
@@ -208,6 +290,7 @@ proc draw_bank {} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rnc_w l $rnc_l wmin $rnc_w wmax $rnc_w]]
+    lassign [ring_half] rnc_ring_y rnc_ring_x
     load trobi_bank -silent
 
     # Row heights and tracks, bottom to top
@@ -233,9 +316,9 @@ proc draw_bank {} {
     }
     track B.VDD VDD [expr {$y + 0.6}] 2.0
     set y_pmain [expr {$y + 1.6 + $pmain_w / 2 + 1.0}]
-    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / $feed_nf / 2}]
+    set y_feed  [expr {$y_pmain - $pmain_w / 2 + $feed_w / 2}]
     track T.PGB PGB [expr {$y_pmain + $pmain_w / 2 + 1.85}]
-    track T.PG  PG  [expr {$y_feed + $feed_w / $feed_nf / 2 + 1.85}]
+    track T.PG  PG  [expr {$y_feed + $feed_w / 2 + 1.85}]
 
     # NMOS rows, cascode over each main's drain column
     set x0 0
@@ -246,9 +329,11 @@ proc draw_bank {} {
         set xc [expr {$x + $offset}]
         place $nmain $x $y_nmain
         place $ncas $xc $y_ncas
+        tie_ring $ncas $xc $y_ncas -1 A.VSS
         if {$net eq "DUMMY"} {
             tie_dummy $nmain $x $y_nmain
             tie_dummy $ncas $xc $y_ncas
+            tie_ring $nmain $x $y_nmain 1 A.VSS
         } else {
             gate_to $nmain $x $y_nmain -1 [track_y G.NG]
             track_at G.NG $x
@@ -287,9 +372,11 @@ proc draw_bank {} {
         set xc [expr {$x + $offset}]
         place $pmain $x $y_pmain
         place $pcas $xc $y_pcas
+        tie_ring $pcas $xc $y_pcas 1 B.VDD
         if {$net eq "DUMMY"} {
             tie_dummy $pmain $x $y_pmain
             tie_dummy $pcas $xc $y_pcas
+            tie_ring $pmain $x $y_pmain -1 B.VDD
         } else {
             gate_to $pmain $x $y_pmain 1 [track_y T.PGB]
             track_at T.PGB $x
@@ -314,31 +401,19 @@ proc draw_bank {} {
     set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
 
     # Feed MPF/MPFC, then MPB, right of the PMOS units
-    # MPFC is drawn in fingers to fit the cascode row, and its sources meet MPF's drain on a met2
-    # stub where the source tracks have already ended.
-    set x [expr {$xp_end + $offset + $pcas_l / 2 + $feed_nf * ($feed_l + 0.29) / 2 + 4}]
-    set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
-    place $feed $x $y_feed
-    place $feedc $xc $y_pcas
+    # MP1's units between dummies, at the core's pitch. MPF's drain meets MPFC's sources on a met2
+    # track at B.SRC2's height, where the source tracks have already ended.
     track F.NPF NPF [track_y B.SRC2]
-    gate_to $feed $x $y_feed 1 [track_y T.PG]
-    for {set k 0} {$k < $feed_nf} {incr k} {
-        track_at T.PG [expr {[column $feed $x $k] + ($feed_l + 0.29) / 2}]
+    set x [expr {$xp_end + $pmain_l / 2 + 4}]
+    foreach unit {DUMMY MPF MPF MPF MPF DUMMY} {
+        set x [expr {$x + $feed_pitch}]
+        if {$unit eq "DUMMY"} {
+            mirror_unit $feed $feedc $x $y_feed $y_pcas T.PG G.PC B.VDD "" ""
+        } else {
+            mirror_unit $feed $feedc $x $y_feed $y_pcas T.PG G.PC B.VDD F.NPF B.NC
+        }
     }
-    column_to_ring $feed $x $y_feed 0
-    for {set k 0} {$k <= $feed_nf} {incr k} {
-        set key [expr {$k % 2 ? "F.NPF" : "B.VDD"}]
-        column_to $feed $x $y_feed $k -1 [track_y $key]
-        track_at $key [column $feed $x $k]
-    }
-    gate_to $feedc $xc $y_pcas -1 [track_y G.PC]
-    track_at G.PC [column $feedc $xc 0]
-    track_at G.PC [column $feedc $xc $feedc_nf]
-    for {set k 0} {$k <= $feedc_nf} {incr k} {
-        set key [expr {$k % 2 ? "B.NC" : "F.NPF"}]
-        column_to $feedc $xc $y_pcas $k 1 [track_y $key]
-        track_at $key [column $feedc $xc $k]
-    }
+    set xc [expr {$x + [column $feed 0 1] - [column $feedc 0 0]}]
     set x [expr {[column $feedc $xc $feedc_nf] + $mpb_l / 2 + 4}]
     place $mpb $x $y_pcas
     gate_to $mpb $x $y_pcas -1 [track_y G.PCB]
@@ -352,7 +427,7 @@ proc draw_bank {} {
 
     # One n-well over every PMOS device
     rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
-        [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / $feed_nf / 2) + 1.2}]
+        [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / 2) + 1.2}]
 
     # Source pull-downs, left of the n-well
     set x [expr {$xp0 - 12}]
@@ -368,27 +443,50 @@ proc draw_bank {} {
         set x [expr {$x - 3}]
     }
 
-    # RNC under the NG diode units, along the row
+    # RNC under the NG diode units, along the row, between two dummies
+    # As R1's: the dummies' ends are tied on li to their rings, and the rings are joined on li at
+    # both ends and tied to VSS. NG and NC leave the active segments on met2, over the dummies.
     set end [expr {$rnc_l / 2 + 1.0}]
-    set y_upper [expr {[track_y G.NG] - 2.4}]
-    set y_lower [expr {$y_upper - 3.4}]
-    foreach y [list $y_upper $y_lower] {
+    set ring [expr {$rnc_l / 2 + 2.7}]
+    set ys {}
+    for {set k 0} {$k < 4} {incr k} {
+        set y [expr {[track_y G.NG] - 2.4 - $k * 3.4}]
+        lappend ys $y
         box values 0 0 0 0
         getcell $rnc 90 child 0 0 parent [um $xn_centre] [um $y]
+        if {$k == 0 || $k == 3} {
+            foreach side {-1 1} {
+                rect locali [expr {$xn_centre + $side * $end}] [expr {$y - 0.2}] \
+                    [expr {$xn_centre + $side * $ring}] [expr {$y + 0.2}]
+            }
+        }
     }
-    track R.NC NC [expr {$y_lower - 2.4}]
-    vwire metal1 [expr {$xn_centre + $end}] $y_upper [track_y G.NG] 0.3
-    via1 [expr {$xn_centre + $end}] [track_y G.NG]
-    track_at G.NG [expr {$xn_centre + $end}]
+    lassign $ys y_dummy y_upper y_lower y_bottom
+    track R.NC  NC  [expr {$y_bottom - 2.4}]
+    track R.VSS VSS [expr {$y_bottom - 3.2}]
+    set x [expr {$xn_centre + $end}]
+    via1 $x $y_upper
+    vwire metal2 $x $y_upper [track_y G.NG] 0.4
+    track_at G.NG $x
     vwire metal1 [expr {$xn_centre - $end}] $y_upper $y_lower 0.3
-    vwire metal1 [expr {$xn_centre + $end}] $y_lower [track_y R.NC] 0.3
-    via1 [expr {$xn_centre + $end}] [track_y R.NC]
-    track_at R.NC [expr {$xn_centre + $end}]
+    via1 $x $y_lower
+    vwire metal2 $x $y_lower [track_y R.NC] 0.4
+    track_at R.NC $x
+    foreach side {-1 1} {
+        vwire locali [expr {$xn_centre + $side * $rnc_ring_x}] $y_bottom $y_dummy 0.17
+    }
+    set x [expr {$xn_centre - $rnc_ring_x}]
+    set y [expr {$y_bottom - $rnc_ring_y}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    vwire metal1 $x $y [track_y R.VSS]
+    via1 $x [track_y R.VSS]
+    track_at R.VSS $x
 
     # Spines at the left end
     set x [expr {$x0 - $nmain_l / 2 - 3}]
     foreach keys {{G.NG A.NG} {R.NC G.NC B.NC} {A.PGB B.PGB T.PGB} {A.PCB G.PCB B.PCB}
-                  {A.VSS B.VSS}} {
+                  {R.VSS A.VSS B.VSS}} {
         spine $x $keys
         set x [expr {$x - 1.2}]
     }
@@ -405,35 +503,40 @@ proc draw_bank {} {
 # --- trobi_startup ------------------------------------------------------------------------------
 
 proc draw_startup {} {
-    # Sizes
-    set stack_w 0.42;  set stack_l 20;  set stack_n 12
-    set ms3_w   10;    set ms3_l   2
-    set sw_w    1;     set sw_l    0.5
-    set inj_w   2;     set inj_l   0.5
-    set mk1_w   4;     set mk1_l   0.5
-    set mlp_w   0.42;  set mlp_l   2
-    set mlu_w   0.42;  set mlu_l   8
-    set csb_w   22.4
-    set csu_w   7.5
-    set stack_pitch 2.8
-
-    set stack [device sky130_fd_pr__pfet_01v8_lvt $stack_w $stack_l]
-    set ms3   [device sky130_fd_pr__nfet_01v8_lvt $ms3_w $ms3_l]
-    set ms1   [device sky130_fd_pr__nfet_01v8_lvt $inj_w $inj_l]
-    set nsw   [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
-    set ninj  [device sky130_fd_pr__nfet_01v8 $inj_w $inj_l]
-    set mk1   [device sky130_fd_pr__nfet_01v8 $mk1_w $mk1_l]
-    set msw   [device sky130_fd_pr__pfet_01v8_hvt $sw_w $sw_l]
-    set mpre  [device sky130_fd_pr__pfet_01v8 $sw_w $sw_l]
-    set mlp   [device sky130_fd_pr__pfet_01v8 $mlp_w $mlp_l]
-    set mlu   [device sky130_fd_pr__pfet_01v8 $mlu_w $mlu_l]
-    foreach {cap w} [list csb $csb_w csu $csu_w] {
-        set cell($cap) [string map {. p} "cap_mim_m3_1_w${w}_l${w}"]
-        load $cell($cap) -silent
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    # Devices, left to right in each row: name type w l gate drain source
+    # The pull-up stack is drawn apart, turned to run its length up the row.
+    set stack_w 0.42;  set stack_l 20;  set stack_n 12;  set stack_pitch 2.8
+    set cd_w    4
+    set pmos {
+        MPP  sky130_fd_pr__pfet_01v8     1    0.5  PDB  D    VDD
+        MIDP sky130_fd_pr__pfet_01v8     0.42 4    D    DN   VDD
+        MSP1 sky130_fd_pr__pfet_01v8     2    0.5  DN   SUM  VDD
+        MSP2 sky130_fd_pr__pfet_01v8     2    0.5  PDI  SU   SUM
     }
+    set nmos {
+        MS3  sky130_fd_pr__nfet_01v8_lvt 1    2    NY   D    VSS
+        MIDN sky130_fd_pr__nfet_01v8     1    1    D    DN   VSS
+        MSN1 sky130_fd_pr__nfet_01v8     1    0.5  DN   SU   VSS
+        MSN2 sky130_fd_pr__nfet_01v8     1    0.5  PDI  SU   VSS
+        MS1  sky130_fd_pr__nfet_01v8_lvt 2    0.5  SU   VDD  NX
+        MS2  sky130_fd_pr__nfet_01v8     2    0.5  SU   PC   VSS
+        MK1  sky130_fd_pr__nfet_01v8     4    0.5  SU   VDD  NG
+        MK3  sky130_fd_pr__nfet_01v8     2    0.5  SU   PCB  VSS
+    }
+
+    set stack [device sky130_fd_pr__pfet_01v8 $stack_w $stack_l]
+    set nw_max 0
+    foreach row {pmos nmos} {
+        foreach {label type w l gate drain source} [set $row] {
+            set dev($label) [device $type $w $l]
+            if {$row eq "nmos"} {set nw_max [expr {max($nw_max, $w)}]}
+        }
+    }
+    set cd [string map {. p} "cap_mim_m3_1_w${cd_w}_l${cd_w}"]
+    load $cd -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cd_w l $cd_w]]
     load trobi_startup -silent
 
     # Vias to the MIM plates
@@ -450,29 +553,29 @@ proc draw_startup {} {
 
     # Row heights and tracks, NMOS row at 0, PMOS row at y_p
     set y_n 0
-    set y_p 27.5
-    set y [expr {-$ms3_w / 2 - 2.0}]
-    foreach net {SU NY PDI PGB} {
+    set y [expr {-$nw_max / 2.0 - 2.0}]
+    foreach net {SU PDI DN D NY PGB} {
         track G.$net $net $y
         set y [expr {$y - 0.8}]
     }
-    track A.VSS VSS 7.2 1.0
-    set y 8.2
-    foreach net {SU NX PC NG PCB SUN SB} {
+    set y [expr {$nw_max / 2.0 + 2.6}]
+    track A.VSS VSS $y 1.0
+    set y [expr {$y + 1.0}]
+    foreach net {D DN SU SUM NX PC NG PCB} {
         track A.$net $net $y
         set y [expr {$y + 0.8}]
     }
     track A.VDD VDD [expr {$y + 0.2}] 1.0
-    track S.NX NX $y_p
+    set y_p [expr {$y + 13.5}]
+    track S.VSS VSS $y_p
     set y [expr {$y_p + 3.0}]
-    foreach net {PDI PDB SU SUN} {
+    foreach net {PDB D DN PDI} {
         track T.$net $net $y
         set y [expr {$y + 0.8}]
     }
 
-    # Stack, turned to run its 20 um length up the row
-    # Gates on NX run along the middle. The series joins alternate between the top and bottom ends,
-    # so that each is a short jumper.
+    # Pull-up stack, gates on VSS along the middle
+    # The series joins alternate between the top and bottom ends, so that each is a short jumper.
     set half [expr {[dict get $::devices($stack) pitch] / 2.0}]
     for {set k 0} {$k < $stack_n} {incr k} {
         set x [expr {$k * $stack_pitch}]
@@ -481,103 +584,103 @@ proc draw_startup {} {
         set xg [expr {$x + $stack_w / 2.0 + [dict get $::devices($stack) gate]}]
         rect viali [expr {$xg - 0.085}] [expr {$y_p - 0.085}] [expr {$xg + 0.085}] [expr {$y_p + 0.085}]
         via1 $xg $y_p
-        track_at S.NX $xg
+        track_at S.VSS $xg
         if {$k < $stack_n - 1} {
             set side [expr {$k % 2 ? -1 : 1}]
             hwire metal1 [expr {$y_p + $side * $half}] $x [expr {$x + $stack_pitch}] 0.23
         }
     }
     set x_last [expr {($stack_n - 1) * $stack_pitch}]
-    foreach {x key} [list 0 A.VDD $x_last A.SB] {
+    foreach {x key} [list 0 A.VDD $x_last A.D] {
         vwire metal1 $x [expr {$y_p - $half}] [track_y $key]
         via1 $x [track_y $key]
         track_at $key $x
     }
 
-    # Small PMOS right of the stack
-    set x [expr {$x_last + 3.0}]
-    foreach {dev gate drain source} [list \
-            $msw  PDI SU  SB \
-            $mpre PDB SB  VDD \
-            $mlp  SU  SUN VDD \
-            $mlu  SUN SU  VDD] {
-        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
-        set x [expr {$x + $half_cell}]
-        place $dev $x $y_p
-        gate_to $dev $x $y_p 1 [track_y T.$gate]
-        track_at T.$gate $x
-        if {$source eq "VDD"} {column_to_ring $dev $x $y_p 0}
-        column_to $dev $x $y_p 0 -1 [track_y A.$source]
-        track_at A.$source [column $dev $x 0]
-        column_to $dev $x $y_p 1 -1 [track_y A.$drain]
-        track_at A.$drain [column $dev $x 1]
-        set x [expr {$x + $half_cell + 1.0}]
+    # Stack rings joined on li across each gap, tied to VDD at both ends
+    set ring_x [dict get $::devices($stack) ring_x]
+    set ring_y [dict get $::devices($stack) ring_y]
+    for {set k 0} {$k < $stack_n - 1} {incr k} {
+        set x [expr {$k * $stack_pitch}]
+        foreach side {-1 1} {
+            set yr [expr {$y_p + $side * $ring_x}]
+            rect locali [expr {$x + $ring_y}] [expr {$yr - 0.085}] \
+                [expr {$x + $stack_pitch - $ring_y}] [expr {$yr + 0.085}]
+        }
     }
-    set x_pmos_end $x
+    foreach x [list [expr {-$ring_y}] [expr {$x_last + $ring_y}]] {
+        set yr [expr {$y_p - $ring_x}]
+        rect viali [expr {$x - 0.085}] [expr {$yr - 0.085}] [expr {$x + 0.085}] [expr {$yr + 0.085}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yr - 0.145}] [expr {$x + 0.115}] [expr {$yr + 0.145}]
+        vwire metal1 $x $yr [track_y A.VDD]
+        via1 $x [track_y A.VDD]
+        track_at A.VDD $x
+    }
+
+    # Device rows
+    # Columns run to the A tracks between the rows, gates away from them. A ring whose device has
+    # its source off the rail gets a tie of its own.
+    set x_nmos_end 0
+    foreach {row y0 side x rail} [list pmos $y_p -1 [expr {$x_last + $ring_y + 2.0}] VDD \
+                                        nmos $y_n  1 3.0 VSS] {
+        set gates [expr {$side > 0 ? "G" : "T"}]
+        foreach {label type w l gate drain source} [set $row] {
+            set name $dev($label)
+            set half_cell [expr {[dict get $::devices($name) ring_x] + 0.4}]
+            set x [expr {$x + $half_cell}]
+            place $name $x $y0
+            gate_to $name $x $y0 [expr {-$side}] [track_y $gates.$gate]
+            track_at $gates.$gate $x
+            if {$source eq $rail} {
+                column_to_ring $name $x $y0 0
+            } else {
+                track_at A.$rail [ring_to $name $x $y0 $side [track_y A.$rail]]
+            }
+            column_to $name $x $y0 0 $side [track_y A.$source]
+            track_at A.$source [column $name $x 0]
+            column_to $name $x $y0 1 $side [track_y A.$drain]
+            track_at A.$drain [column $name $x 1]
+            set x [expr {$x + $half_cell}]
+        }
+        set x_end($row) $x
+    }
 
     # One n-well over every PMOS device
-    rect nwell -2.0 [expr {$y_p - $half - 1.3}] [expr {$x_pmos_end - 0.2}] [expr {$y_p + $half + 1.3}]
+    rect nwell [expr {-$ring_y - 1.0}] [expr {$y_p - $ring_x - 1.0}] \
+        [expr {$x_end(pmos) + 0.8}] [expr {$y_p + $ring_x + 1.0}]
 
-    # NMOS row under the stack, clear of its end columns
-    set x 3.0
-    foreach {dev gate drain source} [list \
-            $ms3  NY  SU  VSS \
-            $nsw  PDI SU  VSS \
-            $ms1  SU  VDD NX \
-            $ninj SU  PC  VSS \
-            $mk1  SU  VDD NG \
-            $ninj SU  PCB VSS \
-            $ninj SU  SUN VSS] {
-        set half_cell [expr {[dict get $::devices($dev) l] / 2.0 + 0.8}]
-        set x [expr {$x + $half_cell}]
-        place $dev $x $y_n
-        gate_to $dev $x $y_n -1 [track_y G.$gate]
-        track_at G.$gate $x
-        if {$source eq "VSS"} {column_to_ring $dev $x $y_n 0}
-        column_to $dev $x $y_n 0 1 [track_y A.$source]
-        track_at A.$source [column $dev $x 0]
-        column_to $dev $x $y_n 1 1 [track_y A.$drain]
-        track_at A.$drain [column $dev $x 1]
-        set x [expr {$x + $half_cell + 1.0}]
-    }
+    # CD over the stack
+    # Top plate (met4) on VDD, bottom plate (met3) tabbed down to D. The vias sit off the plate,
+    # clear of the MIM layer.
+    set x_cap [expr {$x_last / 2.0}]
+    box values 0 0 0 0
+    getcell $cd child 0 0 parent [um $x_cap] [um $y_p]
+    set xb [expr {$x_cap - 1.2}]
+    vwire metal3 $xb [track_y A.D] [expr {$y_p - $cd_w / 2.0}] 0.6
+    apply $via2 $xb [track_y A.D]
+    track_at A.D $xb
+    set xt [expr {$x_cap + 0.8}]
+    vwire metal4 $xt [track_y A.VDD] [expr {$y_p - $cd_w / 2.0 + 1.0}] 0.6
+    apply $via3 $xt [track_y A.VDD]
+    rect metal3 [expr {$xt - 0.25}] [expr {[track_y A.VDD] - 0.25}] \
+        [expr {$xt + 1.05}] [expr {[track_y A.VDD] + 0.25}]
+    apply $via2 [expr {$xt + 0.8}] [track_y A.VDD]
+    track_at A.VDD [expr {$xt + 0.8}]
 
-    # MIM capacitors over the PMOS row
-    # Top plate (met4) on VDD, bottom plate (met3) tabs down to the tracks. The vias sit off the
-    # plates, clear of the MIM layer.
-    foreach {cap w x_cap net x_bottom x_top} [list \
-            csb $csb_w [expr {$x_last / 2.0}]      SB -6.0 2.0 \
-            csu $csu_w [expr {$x_pmos_end - 6.0}] SU -2.0 0.5] {
-        box values 0 0 0 0
-        getcell $cell($cap) child 0 0 parent [um $x_cap] [um $y_p]
-        set plate_bottom [expr {$y_p - $w / 2.0}]
-        set xb [expr {$x_cap + $x_bottom}]
-        vwire metal3 $xb [track_y A.$net] $plate_bottom 0.6
-        apply $via2 $xb [track_y A.$net]
-        track_at A.$net $xb
-        set xt [expr {$x_cap + $x_top}]
-        vwire metal4 $xt [track_y A.VDD] [expr {$y_p - $w / 2.0 + 1.0}] 0.6
-        apply $via3 $xt [track_y A.VDD]
-        rect metal3 [expr {$xt - 0.25}] [expr {[track_y A.VDD] - 0.25}] \
-            [expr {$xt + 1.05}] [expr {[track_y A.VDD] + 0.25}]
-        apply $via2 [expr {$xt + 0.8}] [track_y A.VDD]
-        track_at A.VDD [expr {$xt + 0.8}]
-    }
-
-    # Spines, NX left and gate nets right
-    spine -2.5 {S.NX A.NX}
-    set x [expr {$x_pmos_end + 2.0}]
-    foreach keys {{T.PDI G.PDI} {T.SU A.SU G.SU} {T.SUN A.SUN}} {
+    # Spines, stack gates left and gate nets right
+    spine [expr {-$ring_y - 1.6}] {S.VSS A.VSS}
+    set x [expr {max($x_end(pmos), $x_end(nmos)) + 1.0}]
+    foreach keys {{T.PDI G.PDI} {T.D A.D G.D} {T.DN A.DN G.DN} {A.SU G.SU}} {
         spine $x $keys
         set x [expr {$x + 1.2}]
     }
 
-    # PGB reaches no device here, so a met2 stub keeps it a port
-    track_at G.PGB 3.0
-    track_at G.PGB 5.0
-
-    # Pins
+    # Pins, then labels on the inner nets
     foreach key {A.VDD A.VSS G.PDI T.PDB A.PC A.NX G.NY A.SU A.NG G.PGB A.PCB} {
         pin $key
+    }
+    foreach key {A.D A.DN A.SUM} {
+        pin $key 0
     }
     draw_tracks
     gds write trobi_startup.gds
@@ -586,7 +689,7 @@ proc draw_startup {} {
 # --- trobi_core ---------------------------------------------------------------------------------
 
 proc draw_core {} {
-    # Via stacks and dummy column tie
+    # Via stacks
     set via2 {{x y} {
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -596,13 +699,6 @@ proc draw_core {} {
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }}
-    set tie_columns {{name x y} {
-        global devices
-        set d $devices($name)
-        set half [expr {min(0.5, [dict get $d w] / 4.0)}]
-        rect locali [expr {[column $name $x 0] - 0.085}] [expr {$y - $half}] \
-            [expr {[column $name $x [dict get $d nf]] + 0.085}] [expr {$y + $half}]
     }}
 
     # Sizes
@@ -633,6 +729,7 @@ proc draw_core {} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $r1_w l $r1_l wmin $r1_w wmax $r1_w]]
+    lassign [ring_half] r1_ring_y r1_ring_x
     set cx    "cap_mim_m3_1_w${cx_w}_l${cx_l}"
     load $cx -silent
     box values 0 0 0 0
@@ -670,7 +767,10 @@ proc draw_core {} {
     track A.VDD VDD [expr {$y + 0.1}] 0.8
     track G.PC  PC  [expr {$y + 1.2}]
     set dnwell_top [expr {$y_n + $well_h / 2.0 + 0.315}]
-    set y_pcas [expr {max([track_y G.PC] + 1.85, $dnwell_top + 5.2 + 1.2) + [edge $pcas 0 1]}]
+    # The cascode row's n-well starts above CX's plates, so that CX covers none of its units
+    set y_cx [expr {$y_n + 3}]
+    set cx_top [expr {$y_cx + $cx_l / 2.0 + 0.2}]
+    set y_pcas [expr {max([track_y G.PC] + 1.85, $dnwell_top + 5.2 + 1.2, $cx_top + 1.7) + [edge $pcas 0 1]}]
     set y [expr {$y_pcas + [edge $pcas 0 1] + 2.0}]
     foreach net {PG NX NP1 NP2} {
         track B.$net $net $y
@@ -684,33 +784,14 @@ proc draw_core {} {
     set offset [expr {[column $pmain 0 1] - [column $pcas 0 0]}]
     set i 0
     foreach unit $punits {
-        set x [expr {$i * $ppitch}]
-        set xc [expr {$x + $offset}]
-        place $pmain $x $y_pmain
-        place $pcas $xc $y_pcas
         if {$unit eq "DUMMY"} {
-            tie_dummy $pmain $x $y_pmain
-            tie_dummy $pcas $xc $y_pcas
-            apply $tie_columns $pcas $xc $y_pcas
+            set np ""
+            set key ""
         } else {
-            set np [dict get $inner $unit]
-            gate_to $pmain $x $y_pmain 1 [track_y T.PG]
-            track_at T.PG $x
-            column_to_ring $pmain $x $y_pmain 0
-            column_to $pmain $x $y_pmain 0 -1 [track_y B.VDD]
-            track_at B.VDD [column $pmain $x 0]
-            column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
-            via1 [column $pmain $x 1] [track_y B.$np]
-            track_at B.$np [column $pmain $x 1]
-            gate_to $pcas $xc $y_pcas -1 [track_y G.PC]
-            track_at G.PC [column $pcas $xc 0]
-            track_at G.PC [column $pcas $xc $mpc_nf]
-            for {set k 1} {$k <= $mpc_nf} {incr k} {
-                set key B.[expr {$k % 2 ? [dict get $drain $unit] : $np}]
-                column_to $pcas $xc $y_pcas $k 1 [track_y $key]
-                track_at $key [column $pcas $xc $k]
-            }
+            set np B.[dict get $inner $unit]
+            set key B.[dict get $drain $unit]
         }
+        mirror_unit $pmain $pcas [expr {$i * $ppitch}] $y_pmain $y_pcas T.PG G.PC B.VDD $np $key
         incr i
     }
     set x_pend [expr {($i - 1) * $ppitch}]
@@ -725,7 +806,11 @@ proc draw_core {} {
         place $dev $x $y_n
         gate_to $dev $x $y_n -1 [track_y $gate]
         track_at $gate $x
-        if {$ring} {column_to_ring $dev $x $y_n 0}
+        if {$ring} {
+            column_to_ring $dev $x $y_n 0
+        } else {
+            tie_ring $dev $x $y_n 1 A.VSS
+        }
         column_to $dev $x $y_n 0 1 [track_y $source]
         track_at $source [column $dev $x 0]
         column_to $dev $x $y_n 1 1 [track_y $drain]
@@ -784,10 +869,20 @@ proc draw_core {} {
     via1 [expr {$x_r1 - $end}] [track_y R.VSS]
     track_at R.VSS [expr {$x_r1 - $end}]
 
-    # CX over the NMOS row
+    # R1's rings joined on li at both ends, tied to VSS on the left
+    foreach side {-1 1} {
+        vwire locali [expr {$x_r1 + $side * $r1_ring_x}] $y_r1 [expr {$y_r1 + 5 * $rpitch}] 0.17
+    }
+    set xr [expr {$x_r1 - $r1_ring_x}]
+    set yr [track_y R.VSS]
+    rect viali [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xr - 0.145}] [expr {$yr - 0.115}] [expr {$xr + 0.145}] [expr {$yr + 0.115}]
+    via1 $xr $yr
+    track_at R.VSS $xr
+
+    # CX over the NMOS row, below the cascode row
     # The bottom plate (met3) reaches VSS through a via2 at its right edge, clear of the MIM layer.
     # The top plate (met4) leaves to the left on NX.
-    set y_cx [expr {$y_n + 3}]
     box values 0 0 0 0
     getcell $cx child 0 0 parent [um $x_cx] [um $y_cx]
     set xv [expr {$x_cx + $cx_w / 2.0}]
