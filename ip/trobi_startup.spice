@@ -64,7 +64,7 @@ XMS2  PC   SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58  
 * MK1 follows SUK onto NG, and MK3 opens the PGB diode's cascodes. PGB itself is not kicked,
 * because a pull-down on PGB drives the sources far above their final current.
 XMK1  VDD  SUK NG   VSS sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMK3  PCB  SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMK3  PCB  SU  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * --- NG kick level -------------------------------------------------------------------------------
 * SUK sits one MK1 and one sink-unit VGS above VSS, so that the kick stops NG near its running level

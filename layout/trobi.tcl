@@ -512,6 +512,7 @@ proc draw_startup {} {
         MIDP sky130_fd_pr__pfet_01v8     0.42 4    D    DN   VDD
         MSP1 sky130_fd_pr__pfet_01v8     2    0.5  DN   SUM  VDD
         MSP2 sky130_fd_pr__pfet_01v8     2    0.5  PDI  SU   SUM
+        MKF  sky130_fd_pr__pfet_01v8     0.42 1    VSS  SUK  SU
     }
     set nmos {
         MS3  sky130_fd_pr__nfet_01v8_lvt 1    2    NY   D    VSS
@@ -520,8 +521,11 @@ proc draw_startup {} {
         MSN2 sky130_fd_pr__nfet_01v8     1    0.5  PDI  SU   VSS
         MS1  sky130_fd_pr__nfet_01v8_lvt 2    0.5  SU   VDD  NX
         MS2  sky130_fd_pr__nfet_01v8     2    0.5  SU   PC   VSS
-        MK1  sky130_fd_pr__nfet_01v8     4    0.5  SU   VDD  NG
-        MK3  sky130_fd_pr__nfet_01v8     2    0.5  SU   PCB  VSS
+        MK1  sky130_fd_pr__nfet_01v8_lvt 4    0.5  SUK  VDD  NG
+        MK3  sky130_fd_pr__nfet_01v8     0.42 2    SU   PCB  VSS
+        MKD1 sky130_fd_pr__nfet_01v8_lvt 4    0.5  SUK  SUK  KM
+        MKD2 sky130_fd_pr__nfet_01v8     6    2    KM   KM   VSS
+        MKN  sky130_fd_pr__nfet_01v8     0.42 0.5  DN   SUK  VSS
     }
 
     set stack [device sky130_fd_pr__pfet_01v8 $stack_w $stack_l]
@@ -554,14 +558,14 @@ proc draw_startup {} {
     # Row heights and tracks, NMOS row at 0, PMOS row at y_p
     set y_n 0
     set y [expr {-$nw_max / 2.0 - 2.0}]
-    foreach net {SU PDI DN D NY PGB} {
+    foreach net {SU PDI DN D NY PGB SUK KM} {
         track G.$net $net $y
         set y [expr {$y - 0.8}]
     }
     set y [expr {$nw_max / 2.0 + 2.6}]
     track A.VSS VSS $y 1.0
     set y [expr {$y + 1.0}]
-    foreach net {D DN SU SUM NX PC NG PCB} {
+    foreach net {D DN SU SUM NX PC NG PCB SUK KM} {
         track A.$net $net $y
         set y [expr {$y + 0.8}]
     }
@@ -569,7 +573,7 @@ proc draw_startup {} {
     set y_p [expr {$y + 13.5}]
     track S.VSS VSS $y_p
     set y [expr {$y_p + 3.0}]
-    foreach net {PDB D DN PDI} {
+    foreach net {PDB D DN PDI VSS} {
         track T.$net $net $y
         set y [expr {$y + 0.8}]
     }
@@ -668,9 +672,9 @@ proc draw_startup {} {
     track_at A.VDD [expr {$xt + 0.8}]
 
     # Spines, stack gates left and gate nets right
-    spine [expr {-$ring_y - 1.6}] {S.VSS A.VSS}
+    spine [expr {-$ring_y - 1.6}] {S.VSS T.VSS A.VSS}
     set x [expr {max($x_end(pmos), $x_end(nmos)) + 1.0}]
-    foreach keys {{T.PDI G.PDI} {T.D A.D G.D} {T.DN A.DN G.DN} {A.SU G.SU}} {
+    foreach keys {{T.PDI G.PDI} {T.D A.D G.D} {T.DN A.DN G.DN} {A.SU G.SU} {A.SUK G.SUK} {A.KM G.KM}} {
         spine $x $keys
         set x [expr {$x + 1.2}]
     }
@@ -679,7 +683,7 @@ proc draw_startup {} {
     foreach key {A.VDD A.VSS G.PDI T.PDB A.PC A.NX G.NY A.SU A.NG G.PGB A.PCB} {
         pin $key
     }
-    foreach key {A.D A.DN A.SUM} {
+    foreach key {A.D A.DN A.SUM A.SUK A.KM} {
         pin $key 0
     }
     draw_tracks
