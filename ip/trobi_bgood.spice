@@ -94,6 +94,24 @@ XMNB3 CB    C2G VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=15  nf=1 ad=0.29   
 XMNB4 CB    C2G VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=15  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNB5 CB    C2G VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=15  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
+* --- Dead-core detector -------------------------------------------------------------------------
+* Z is high while MN1's current is short, by the block's own copy of the start-up's detector, and
+* MZA then holds CA low, so that the window is closed with the core at zero current whatever SU
+* does. Without it the comparators float at zero current, and at ff_hot the lvt loads' leakage
+* opened the window and charged CT, so that BGOOD rose with every output at 12 nA.
+* Pull-up, eight long PMOS with gates on VSS, 40 to 120 nA over the corners
+XMZU1  ZU1   VSS VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU2  ZU2   VSS ZU1   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU3  ZU3   VSS ZU2   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU4  ZU4   VSS ZU3   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU5  ZU5   VSS ZU4   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU6  ZU6   VSS ZU5   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU7  ZU7   VSS ZU6   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMZU8  Z     VSS ZU7   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* MN1 copy, a tenth: the threshold on MN1's current is 0.4 to 1.2 uA
+XMZN  Z     NY  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMZA  CA    Z   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * --- Reset logic --------------------------------------------------------------------------------
 * Static CMOS of nfet_01v8 and pfet_01v8 at L=0.5. No lvt in logic or clamps: a pfet_01v8_lvt of
 * W=0.42 L=0.5 leaks 85 nA off at ff_hot (pfet_01v8: 11 pA; simulated), which upsets CB's balance
