@@ -222,14 +222,13 @@ The table holds every finding in the order it was raised.
        ss_cold and 2 of 40 at ss_cold_rlow on the schematic, while the transient settles at the
        running state.
      - medium
-     - Open. Gates on NY remove that solution but couple the stack into NY (settle 2.5 to 3.0 us);
-       gates on VSS need 36 devices and let the flag rise falsely at a DC start (doc/attempts.md).
-       Fuller nodesets cut it from 3 to 2 samples; post.py refuses such a reference, so no figure
-       is taken from it; transients started near it return to the running state within 0.5 us.
-       The rows judged in CI (extracted) hold in 40 of 40 samples. No judged row fails, so the
-       finding stays open here and in the README rather than in signoff/pending, which lists
-       failing rows and parts not built.
-     - startup bench, ss_cold, 40 samples (outside CI); post.py test case low_final.
+     - Closed with R8-1: the start-up no longer senses NX, and its detector fires whenever MN1's
+       current is short, which it is in the 2.4 uA state (MN1 at picoamps). Forced into that state
+       the circuit starts within 2.69 us at every corner, and the reference operating point of the
+       start-up decks is the running state in 40 of 40 samples at each corner the mismatch rows
+       run. post.py still refuses a reference that is not the running state.
+     - startup_*_mismatch rows (40 samples at ss_cold_rlow and ff_hot_rhigh in CI); forced rows;
+       post.py test case low_final.
    * - R6-2
      - The flag timer's current sources ran out of headroom as Ct neared VDD after the flag, which
        pulled PGB by 1 mV: sources 1.1 % low for 2 us (dc bench, tt, 125 C, 1.62 V).
@@ -282,6 +281,96 @@ The table holds every finding in the order it was raised.
      - None: the model's worst ratio sigma (0.394 % at tt, snk1/src1) sits above the 40-sample
        bench's worst (0.357 %, snk2/src2), so the omission does not flatter the figure.
      - model bench (model_ratio_sigma_pct); mismatch bench; doc/records/ratio_yield.md.
+   * - R8-1
+     - The start-up read "running" from NX, which leakage holds at VDD with PC high while the core
+       carries no current: from NX = PC = VDD, NY = SU = 0 the outputs sat at 4 pA after 200 us at
+       ss_cold; a 20 us dip to 0.8 V left SNK1 at 4.5 uA 4 us after the return; a 5 ns PD pulse left
+       the outputs near 2.3 uA for 3.5 to 5 us.
+     - high
+     - The start-up is cut off by MN1's current alone: MS3, a tenth of MN1 on NY, pulls the detector
+       node D against a pull-up of twelve long PMOS with gates on VSS; D is coupled to VDD and
+       precharged in power-down, so every ramp, dip and release starts the core. The power-down
+       buffer stretches any pulse to a whole power-down. Every forced state settles within 2.69 us
+       (limit 8), every dip within 1.10 us, every pulse of 2 to 50 ns within 1.50 us (schematic,
+       five corners).
+     - forced_settle, forced_flag, forced_lead; dip_settle, dip_flag, dip_lead, dip_overshoot;
+       pdglitch_settle, pdglitch_flag, pdglitch_lead, pdglitch_overshoot (every corner).
+   * - R8-3, R8-4, R8-5, R8-7
+     - The model agrees with the transistors by construction; its supply coefficient is six times
+       low; the saturation, mirror-error and compliance figures and several model formulas have no
+       known-answer test; the datasheet drops missing samples and the open R6-1 state.
+     - high (R8-3), medium
+     - Open: they are the next stage's work (the model from separate block runs, its second fault,
+       the tests and the datasheet's counts) and stand in signoff/pending.
+     - signoff/pending (model_from_blocks, model_fault_slip, measure_known_answers,
+       datasheet_sample_counts).
+   * - R8-8
+     - The bank's feed MPF was one device of four fingers on one diffusion against MP1's four
+       single-finger units; with the drawn diffusion lengths the kit's stress terms give
+       I(MPF)/I(MP1) = 0.863 at tt.
+     - high
+     - MPF and MPFC are drawn as four MP1 and four MP1C units between dummies by the core's own
+       unit procedure. layout/stress.py reads each mirror device's drawn sa and sb from the GDS and
+       runs the mains with them: every ratio is 1.00000 at the five corners (on the old layout the
+       same run gives 0.863 at tt).
+     - mirror_stress (stress bench, every corner).
+   * - R8-9
+     - Most guard rings were tied to nothing; diffusion sat 16 to 38 um from a wired tap.
+     - high
+     - Every ring and tap is wired to its rail. layout/latchup.py measures, on the flattened GDS, the
+       distance from every diffusion to a tap of the right kind on its rail, and fails above 15 um
+       or on a tap it cannot trace: 3.07 um (core), 1.63 um (start-up), 7.38 um (bank).
+     - ``make layout`` (run by CI before sign-off); tests/test_latchup.py.
+   * - R8-10
+     - The drawn blocks have no boundary, pins on the edge or LEF, so they cannot be placed.
+     - medium
+     - Open: the assembly of the drawn IP is not built; it stands in signoff/pending.
+     - signoff/pending (trobi_assembly).
+   * - R9-4
+     - A detector threshold set on the output current cannot fit the pull-up's spread over corners.
+     - high
+     - The threshold is set on MN1's current: ten times the pull-up's 26 nA (ss_cold) to 80 nA (ff,
+       -40 C, 1.98 V), so 0.26 to 0.8 uA on MN1, above the 2 pA to 10 nA of any off state and below
+       half the least running current. The settled start-up branch draws 25.0 to 78.2 nA (dc bench
+       grid, schematic; limit 100).
+     - startup_branch; forced, dip and pdglitch rows.
+   * - S4-1
+     - With the new full-swing SU, MK1 followed SU onto NG: 165.9 % overshoot after a 100 ns ramp at
+       ff_hot_rhigh, 87.5 % at ff_hot (startup bench, schematic).
+     - high
+     - MK1's gate on SUK, one MK1 twin and one sink-unit density above VSS (MKF, MKD1, MKD2, MKN), so
+       the kick ends near NG's running level: at most 2.0 % (startup bench, five corners and ff,
+       -40 C, 1.98 V).
+     - startup_overshoot, pdrelease_overshoot.
+   * - S4-2
+     - PD pulses of 2 to 20 ns left the rails half discharged (overshoot up to 155 % at ss_cold), and
+       the 0.5 ns edges of PDI and PDB cut the cascodes off at once, so a 1 ns spike of up to 101 %
+       came out of the pins at the start of every power-down (pdrelease bench, 2 ns, ff_hot_rhigh).
+     - high
+     - A stretcher in trobi_pd gives the blocks at least 23 to 40 ns of power-down, its inverters
+       at L=1 give edges of a few ns, and the source switches are at L=4: overshoot at most 1.8 %
+       for every pulse width (pdrelease bench, five corners).
+     - pdglitch_overshoot, pdrelease_overshoot.
+   * - S4-3
+     - MK3 pulled PCB from near VDD to VSS within 10 ns on a supply return: sources 61 % over their
+       final after a 2 us collapse at ss_cold (brownout bench, schematic).
+     - high
+     - MK3 at W=0.42 L=2: 0.12 %.
+     - brownout_overshoot.
+   * - S4-4
+     - With the core at zero current and SU held low, BGOOD rose to VDD at ff_hot with every output at
+       12 nA: the window's nodes float and the lvt loads' leakage opened it (deadflag bench).
+     - high
+     - The flag block's own dead-core detector (Z: eight long PMOS against a tenth-size MN1 copy)
+       holds CA low through MZA while MN1's current is short: BGOOD below 0.001 % of VDD.
+     - dead_bgood, dead_iout (every corner); fault no_dead_detector.
+   * - S4-5
+     - A PD pulse of 2 ns is filtered by the input buffer at ss_cold and ss_cold_rlow, so the flag
+       never drops and the lead figure read -4 us (the run's length).
+     - low
+     - The lead now counts a flag that stays high from t_begin as rising at t_begin, so that outputs
+       outside 5 % under a high flag still give a negative lead (tests/test_measure.py).
+     - pdglitch_lead; test_lead_with_the_flag_high_throughout.
 
 3. Runs at the crossings
 ========================

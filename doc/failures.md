@@ -60,6 +60,22 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   settling channel into NY, the reference node itself. Fix: gates back on NX, inside the loop's gain
   (doc/attempts.md).
 
+- **Start-up read "running" from NX while the core carried no current (forced bench, ss_cold, nx=1
+  pc=1: outputs at 4 pA after 20 us; brownout bench, dip to 0.8 V: 4.5 uA 4 us after the return).**
+  Cause: the stack that set SU was gated by NX, which leakage holds at VDD with PC high and the
+  cascodes cut. Fix: the detector compares a tenth-size copy of MN1 (MS3 on NY) against a pull-up of
+  twelve long PMOS with gates on VSS, so that SU depends on MN1's current alone (every forced state
+  settles within 2.7 us at the five corners).
+- **NG kick drove the sinks to 2.6 times their final (startup bench, 100 ns ramp, ff_hot_rhigh:
+  overshoot 165.9 %; ff_hot 87.5 %).** Cause: MK1 followed the new full-swing SU, so NG rose to
+  SU - VT, 0.79 V against its running 0.64 V. Fix: MK1's gate on SUK, one MK1 twin and one sink-unit
+  density above VSS, so that the kick ends near NG's running level (overshoot at most 2 %, startup
+  bench at the five corners and ff, -40 C, 1.98 V).
+- **Sources at 1.6 times their final during a supply return (brownout bench, collapse to 0 V for
+  2 us, ss_cold: overshoot 61 %).** Cause: MK3 (W=2, L=0.5) pulled PCB from near VDD to VSS within
+  about 10 ns while PGB was already near its running level, and the source cascodes' channel charge
+  came out of the pins. Fix: MK3 at W=0.42, L=2 (overshoot 0.12 %).
+
 ## Power-down
 - **Input buffer leaked 0.83 uA in power-down (scratch deck, ff_hot).** Cause: lvt PMOS in the Schmitt
   trigger. Fix: logic devices as in the kit's cells (pfet_01v8_hvt).
@@ -68,6 +84,18 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **A VSS clamp on a PMOS-diode rail is a short.** The plan clamped PC and PCB to VSS; their
   generators are PMOS diodes, which would then conduct tens of uA. Fix: PC and PCB clamp to VDD; the
   dead-cascode start of DR-6 is covered by MS2 (PC) and MK3 (PCB).
+
+- **Short PD pulses left the rails half discharged (pdrelease bench, pulses of 2 to 20 ns: overshoot
+  up to 155 % at ss_cold and 114 % at ff_hot_rhigh).** Cause: a pulse of a few ns clamped NC and PC
+  part of the way, and the start-up's kicks on release then met a bank that was still partly running.
+  Fix: a stretcher (SB, XSBP, the XSBN stack and XSBC) gives the blocks a power-down of at least 23 to
+  40 ns, after which every release is a whole restart.
+- **A 1 ns spike at the start of every power-down (pdrelease bench, 2 ns pulse: overshoot 101 % at
+  ff_hot_rhigh, 70 % at ff_hot).** Cause: PDI and PDB had edges of 0.5 ns, so the source switches and
+  the NC clamp cut the cascodes off at once and their channel charge came out of the pins. Slower
+  clamps on PCB and NC alone made the 5 ns pulses worse (42 % at ss_cold), because the rails were then
+  left further from their power-down state. Fix: the stretcher's inverters at L=1 (edges of a few ns)
+  and the source switches at L=4 (overshoot at most 1.8 %, pdrelease bench at the five corners).
 
 ## Bank
 - **Sources leaked 11.7 nA each in power-down at ff_hot (limit 10 nA; pd bench).** Cause: lvt PMOS
@@ -79,6 +107,11 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   the sources came out 1.2 to 3.2 times too large.
 
 ## Flag
+- **BGOOD high with the core dead (deadflag bench, ff_hot: BGOOD at VDD with every output at 12 nA).**
+  Cause: with the core at zero current and SU held low, every comparator node of the window floats,
+  and at 125 C the lvt loads' leakage opened the window and charged CT. Fix: the block's own
+  dead-core detector (Z, eight long PMOS against a tenth-size MN1 copy) holds CA low through MZA
+  while MN1's current is short (BGOOD below 0.001 % of VDD at the five corners).
 - **Replica in another model width bin.** A single W=2.5 L=2 replica ran 5 to 22 % below a quarter of
   MN1 over corners. Fix: four MN1-size devices in series, window centred on the measured ratio.
 - **Window closed at ff_hot.** An lvt clamp on a comparator node leaked 85 nA against a 50 nA margin.
