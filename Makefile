@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test pytest signoff layout sweeps plots records
+.PHONY: run test pytest signoff layout sweeps plots records schematic
 
 # --- Python packages ----------------------------------------------------------------------------
 build/.deps: requirements.txt
@@ -68,6 +68,17 @@ plots: build/.deps layout
 	for c in ss_cold_rlow ff_hot_rhigh; do \
 	  $(PYTHON) measure/plot_transients.py $$c || exit 1; \
 	done
+
+# --- Schematic runs for the datasheet and README ---------------------------------------------------
+# Every bench of signoff/trobi.toml at every corner on the schematic, three at a time, into
+# build/schematic/CORNER_BENCH.log and .csv, which doc/results_table.py and doc/datasheet_tables.py read
+BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/trobi.toml)
+schematic: build/.deps layout
+	@mkdir -p build/schematic
+	for c in tt ss_cold ff_hot ss_cold_rlow ff_hot_rhigh; do for b in $(BENCHES); do echo $$c $$b; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim signoff/trobi.toml $$1 --corner $$0 --schematic \
+	    --out build/schematic/run_$$0_$$1 > build/schematic/$$0_$$1.log 2>&1 && \
+	    cp build/schematic/run_$$0_$$1/spec/values.csv build/schematic/$$0_$$1.csv'
 
 # --- Records through the model ------------------------------------------------------------------
 records: build/.deps layout

@@ -17,15 +17,15 @@ referenced to R1.
 
 ```
  PD ──►┌──────────┐ PDI, PDB
-       │ trobi_pd │ input buffer; clamps every rail to its off level
+       │ trobi_pd │ input buffer, pulse stretcher; clamps every rail to its off level
        └──────────┘
  ┌───────────────┐ NX,PC  ┌─────────────────────────┐  PG,PC  ┌──────────────────────────┐
  │ trobi_startup ├───────►│ trobi_core              ├────────►│ trobi_bank               │──► SNK1..4
- │ SU: stack     │◄───────┤ MN1 (VGS ref), R1,      │         │ feed ─► NG/NC diode ─►   │
- │ gated by NX,  │   NY   │ MN2 follower, PMOS      │         │ sinks; NMOS feed ─►      │──► SRC1..2
- │ cut by MS3 on │        │ mirror PG + cascode PC  │         │ PGB/PCB diode ─► sources │
- │ NY; kicks NG, │        └───────────┬─────────────┘         └────────────┬─────────────┘
- │ PCB           ├─SU──┐              │ NY                     PGB, PCB    │
+ │ SU while MN1's│◄───────┤ MN1 (VGS ref), R1,      │         │ feed ─► NG/NC diode ─►   │
+ │ copy MS3 on NY│   NY   │ MN2 follower, PMOS      │         │ sinks; NMOS feed ─►      │──► SRC1..2
+ │ loses to a    │        │ mirror PG + cascode PC  │         │ PGB/PCB diode ─► sources │
+ │ pull-up; kicks│        └───────────┬─────────────┘         └────────────┬─────────────┘
+ │ NG, PCB       ├─SU──┐              │ NY                     PGB, PCB    │
  └───────────────┘     ▼              ▼                                    ▼
                ┌────────────────────────────────────────────────────────────────┐
                │ trobi_bgood: window comparator (MN1 replica against bank       │──► BGOOD
