@@ -29,12 +29,18 @@ XSBN4 SB3  PDS SB4  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218
 XSBN5 SB4  PDS SB5  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBN6 SB5  PDS VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBC  SB  VSS           sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Slow inverters, SB to PDB to PDI
+* Slow Schmitt trigger SB to PDB, slow inverter PDB to PDI
+* The hysteresis turns an SB that a runt PD pulse lifts only part of the way into either no power-down
+* or a whole one; a plain inverter there gave a 40 ns runt on PDB that opened the PMOS clamps alone.
 * L=1 gives the clamp gates edges of a few ns. With L=0.15 the source switches and the NC clamp cut
 * in within 0.5 ns, and the cascodes' channel charge came out of the pins as a 1 ns spike of up to
 * 100 % at the start of every power-down.
-XBP   PDB SB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XBN   PDB SB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP1  BPA SB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XBP2  PDB SB  BPA VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XBP3  BPA PDB VSS VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN1  BNA SB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN2  PDB SB  BNA VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBN3  BNA PDB VDD VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XIP   PDI PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XIN   PDI PDB VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
