@@ -91,14 +91,16 @@ proc edge {name y side} {
 }
 
 # Gate contacts, one mcon a finger, met1 to y_to
+# A short gate takes its met1 pad wide and flat, to keep it clear of the column ends.
 proc gate_to {name x y side y_to} {
     global devices
     set d $devices($name)
     set yg [expr {$y + $side * ([dict get $d w] / 2.0 + [dict get $d gate])}]
+    lassign [expr {[dict get $d l] < 0.5 ? {0.145 0.115} : {0.115 0.145}}] pad_x pad_y
     for {set k 0} {$k < [dict get $d nf]} {incr k} {
         set xg [expr {[column $name $x $k] + [dict get $d pitch] / 2.0}]
         rect viali [expr {$xg - 0.085}] [expr {$yg - 0.085}] [expr {$xg + 0.085}] [expr {$yg + 0.085}]
-        rect metal1 [expr {$xg - 0.115}] [expr {$yg - 0.145}] [expr {$xg + 0.115}] [expr {$yg + 0.145}]
+        rect metal1 [expr {$xg - $pad_x}] [expr {$yg - $pad_y}] [expr {$xg + $pad_x}] [expr {$yg + $pad_y}]
         vwire metal1 $xg $yg $y_to
         via1 $xg $y_to
     }
@@ -257,6 +259,18 @@ proc mirror_unit {pmain pcas x y_pmain y_pcas pg pc vdd np drain} {
 # --- trobi_bank ---------------------------------------------------------------------------------
 
 proc draw_bank {} {
+    # Via stacks to the MIM plates
+    set via2 {{x y} {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }}
+    set via3 {{x y} {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }}
+
     # Sizes
     set nmain_w 13.5;  set nmain_l 13.5
     set ncas_w  8;     set ncas_l  2
@@ -267,14 +281,24 @@ proc draw_bank {} {
     set feed_pitch 5
     set mnb_w   3.4;   set mnb_l   13.5
     set mpb_w   1;     set mpb_l   6
-    set sw_w    0.42;  set sw_l    0.5
+    set sw_w    0.42;  set sw_l    4
     set rnc_w   1;     set rnc_l   52
+    set ksnk_w  8;     set ksnk_l  0.15
+    set ksrc_w  16;    set ksrc_l  1;    set ksrc_nf  2
+    set rf_w    0.35;  set rf_l    200
+    set cf_w    10
     set npitch  [expr {$nmain_l + $ncas_l + 1.5}]
     set ppitch  [expr {$pmain_l + $pcas_l + 2}]
 
     # Unit order, mirrored about the centre, a dummy at each end
     set nunits {DUMMY SNK1 SNK2 SNK3 SNK4 PGB PGB NG NG PGB PGB SNK4 SNK3 SNK2 SNK1 DUMMY}
     set punits {DUMMY SRC1 SRC2 PGB PGB PGB PGB SRC2 SRC1 DUMMY}
+
+    # Cascode gate of each unit, and the clamps in the cascode rows' gaps (gap k follows unit k)
+    set ngates {SNK1 NC1 SNK2 NC2 SNK3 NC3 SNK4 NC4 PGB NC NG NC}
+    set pgates {SRC1 PCB1 SRC2 PCB2 PGB PCB}
+    set nclamps {1 SNK1 3 SNK3 11 SNK4 13 SNK2}
+    set pclamps {1 SRC1 7 SRC2}
 
     set nmain [device sky130_fd_pr__nfet_01v8 $nmain_w $nmain_l]
     set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
@@ -285,12 +309,25 @@ proc draw_bank {} {
     set mnb   [device sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l]
     set mpb   [device sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l]
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
+    set ksnk  [device sky130_fd_pr__nfet_01v8 $ksnk_w $ksnk_l]
+    set ksrc  [device sky130_fd_pr__pfet_01v8_lvt $ksrc_w $ksrc_l $ksrc_nf]
     set rnc   [string map {. p} "res_high_po_w${rnc_w}_l${rnc_l}"]
     load $rnc -silent
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rnc_w l $rnc_l wmin $rnc_w wmax $rnc_w]]
     lassign [ring_half] rnc_ring_y rnc_ring_x
+    set rf    [string map {. p} "res_high_po_w${rf_w}_l${rf_l}"]
+    load $rf -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rf_w l $rf_l wmin $rf_w wmax $rf_w]]
+    lassign [ring_half] rf_ring_y rf_ring_x
+    set cf    "cap_mim_m3_1_w${cf_w}_l${cf_w}"
+    load $cf -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cf_w l $cf_w]]
     load trobi_bank -silent
 
     # Row heights and tracks, bottom to top
@@ -298,13 +335,13 @@ proc draw_bank {} {
     track G.NG NG [expr {$y_nmain - $nmain_w / 2 - 1.85}]
     track A.VSS  VSS  [expr {$y_nmain + $nmain_w / 2 + 2.75}] 2.0
     set y 11.2
-    foreach net {NG SNK1 SNK2 SNK3 SNK4 PGB PCB} {
+    foreach net {NG SNK1 SNK2 SNK3 SNK4 PGB PCB VDD} {
         track A.$net $net $y
         set y [expr {$y + 0.8}]
     }
     set y_ncas [expr {$y + 0.4 + $ncas_w / 2 + 0.9}]
     set y [expr {$y_ncas + $ncas_w / 2 + 2.0}]
-    foreach net {NC PCB PC PDI} {
+    foreach net {NC NC1 NC2 NC3 NC4 PCB PCB1 PCB2 PC PDI} {
         track G.$net $net $y
         set y [expr {$y + 0.8}]
     }
@@ -341,12 +378,27 @@ proc draw_bank {} {
             column_to $nmain $x $y_nmain 0 1 [track_y A.VSS]
             track_at A.VSS [column $nmain $x 0]
             column_to $nmain $x $y_nmain 1 1 [edge $ncas $y_ncas -1] 0
-            gate_to $ncas $xc $y_ncas 1 [track_y G.NC]
-            track_at G.NC $xc
+            set gate G.[dict get $ngates $net]
+            gate_to $ncas $xc $y_ncas 1 [track_y $gate]
+            track_at $gate $xc
             column_to $ncas $xc $y_ncas 1 -1 [track_y A.$net]
             track_at A.$net [column $ncas $xc 1]
         }
         incr i
+    }
+
+    # Sink clamps, between cascodes
+    # Gate up to NC, both columns down to the A tracks, as the short gate leaves no room beside it.
+    foreach {gap net} $nclamps {
+        set x [expr {$x0 + ($gap + 0.5) * $npitch + $offset}]
+        place $ksnk $x $y_ncas
+        tie_ring $ksnk $x $y_ncas -1 A.VSS
+        gate_to $ksnk $x $y_ncas 1 [track_y G.NC]
+        track_at G.NC $x
+        column_to $ksnk $x $y_ncas 0 -1 [track_y A.VDD]
+        track_at A.VDD [column $ksnk $x 0]
+        column_to $ksnk $x $y_ncas 1 -1 [track_y A.$net]
+        track_at A.$net [column $ksnk $x 1]
     }
 
     # MNB at the right end of the main row
@@ -384,8 +436,9 @@ proc draw_bank {} {
             column_to $pmain $x $y_pmain 0 -1 [track_y B.VDD]
             track_at B.VDD [column $pmain $x 0]
             column_to $pmain $x $y_pmain 1 -1 [edge $pcas $y_pcas 1] 0
-            gate_to $pcas $xc $y_pcas -1 [track_y G.PCB]
-            track_at G.PCB $xc
+            set gate G.[dict get $pgates $net]
+            gate_to $pcas $xc $y_pcas -1 [track_y $gate]
+            track_at $gate $xc
             column_to $pcas $xc $y_pcas 1 1 [track_y B.$net]
             track_at B.$net [column $pcas $xc 1]
             # Source unit's PX to its power-down switch
@@ -399,6 +452,22 @@ proc draw_bank {} {
         incr i
     }
     set xp_end [expr {$xp0 + ([llength $punits] - 1) * $ppitch}]
+
+    # Source clamps, between cascodes
+    # Two fingers of half width fit the cascode row. The pin takes the middle column.
+    foreach {gap net} $pclamps {
+        set x [expr {$xp0 + ($gap + 0.5) * $ppitch + $offset}]
+        place $ksrc $x $y_pcas
+        tie_ring $ksrc $x $y_pcas 1 B.VDD
+        gate_to $ksrc $x $y_pcas -1 [track_y G.PCB]
+        track_at G.PCB [column $ksrc $x 0]
+        track_at G.PCB [column $ksrc $x $ksrc_nf]
+        for {set k 0} {$k <= $ksrc_nf} {incr k} {
+            set key [expr {$k % 2 ? "B.$net" : "B.VSS"}]
+            column_to $ksrc $x $y_pcas $k 1 [track_y $key]
+            track_at $key [column $ksrc $x $k]
+        }
+    }
 
     # Feed MPF/MPFC, then MPB, right of the PMOS units
     # MP1's units between dummies, at the core's pitch. MPF's drain meets MPFC's sources on a met2
@@ -430,7 +499,8 @@ proc draw_bank {} {
         [expr {$xp_last + 1}] [expr {max($y_pmain + $pmain_w / 2, $y_feed + $feed_w / 2) + 1.2}]
 
     # Source pull-downs, left of the n-well
-    set x [expr {$xp0 - 12}]
+    set sw_pitch [expr {2 * [dict get $::devices($sw) ring_x] + 1.0}]
+    set x [expr {$xp0 - 9 - $sw_pitch / 2}]
     foreach px {PX11 PX12 PX21 PX22} {
         place $sw $x $y_pcas
         gate_to $sw $x $y_pcas -1 [track_y G.PDI]
@@ -440,7 +510,7 @@ proc draw_bank {} {
         track_at B.VSS [column $sw $x 0]
         column_to $sw $x $y_pcas 1 1 [track_y B.$px]
         track_at B.$px [column $sw $x 1]
-        set x [expr {$x - 3}]
+        set x [expr {$x - $sw_pitch}]
     }
 
     # RNC under the NG diode units, along the row, between two dummies
@@ -483,10 +553,78 @@ proc draw_bank {} {
     via1 $x [track_y R.VSS]
     track_at R.VSS $x
 
-    # Spines at the left end
+    # Cascode gate filters, one row each under RNC
+    # Each is one straight resistor as the kit draws it, the PCB pair outermost. Ends leave on met2,
+    # west to NC or PCB and east to the filtered gate. The rings are joined on li at both ends and
+    # tied to VSS at the bottom.
+    set filters {PCB PCB1 NC NC1 NC NC2 NC NC3 NC NC4 PCB PCB2}
+    set end [expr {$rf_l / 2 + 1.0}]
+    set y [expr {[track_y R.VSS] - 2.2}]
+    foreach {west east} $filters {
+        set y_filter($east) $y
+        box values 0 0 0 0
+        getcell $rf 90 child 0 0 parent [um $xn_centre] [um $y]
+        track W.$east $west $y
+        track E.$east $east $y
+        set x [expr {$xn_centre - $end}]
+        via1 $x $y
+        track_at W.$east $x
+        set x [expr {$xn_centre + $end}]
+        via1 $x $y
+        track_at E.$east $x
+        set y [expr {$y - 2.4}]
+    }
+    set y_top $y_filter(PCB1)
+    set y_bottom $y_filter(PCB2)
+    foreach side {-1 1} {
+        vwire locali [expr {$xn_centre + $side * $rf_ring_x}] $y_bottom $y_top 0.17
+    }
+    track R2.VSS VSS [expr {$y_bottom - 2.0}]
+    set x [expr {$xn_centre - $rf_ring_x}]
+    set y [expr {$y_bottom - $rf_ring_y}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    vwire metal1 $x $y [track_y R2.VSS]
+    via1 $x [track_y R2.VSS]
+    track_at R2.VSS $x
+
+    # Filter capacitors, a column right of MNB beyond the east spines
+    # Top plates (met4) leave to the west on NC1 to NC4. The bottom plates (met3) are joined by a
+    # met3 strip on the east side, which reaches VSS on A.VSS.
+    set x_spine [expr {$x_end + 0.8}]
+    set x_cap [expr {$x_spine + 6 * 1.2 + 7.5 + $cf_w / 2.0}]
+    set cap_pitch [expr {$cf_w + 1.6}]
+    set y [expr {[track_y A.VSS] + 7.0}]
+    foreach net {NC1 NC2 NC3 NC4} {
+        box values 0 0 0 0
+        getcell $cf child 0 0 parent [um $x_cap] [um $y]
+        track K.$net $net $y
+        set xv [expr {$x_cap - $cf_w / 2.0 - 2.5}]
+        hwire metal4 $y $xv [expr {$x_cap - $cf_w / 2.0}] 0.8
+        apply $via3 $xv $y
+        apply $via2 $xv $y
+        hwire metal3 $y [expr {$xv - 0.4}] [expr {$xv + 0.4}] 0.8
+        track_at K.$net $xv
+        set y [expr {$y - $cap_pitch}]
+    }
+    set y_plate [expr {$cf_w / 2.0 + 0.2}]
+    set xs [expr {$x_cap + $cf_w / 2.0 + 0.93}]
+    rect metal3 [expr {$xs - 0.1}] [expr {$y + $cap_pitch - $y_plate}] [expr {$xs + 0.6}] \
+        [expr {[track_y A.VSS] + 7.0 + $y_plate}]
+    apply $via2 [expr {$xs + 0.25}] [track_y A.VSS]
+    track_at A.VSS [expr {$xs + 0.25}]
+
+    # Spines, east for the filtered gates, west for the rest
+    set x $x_spine
+    foreach net {NC1 NC2 NC3 NC4 PCB1 PCB2} {
+        set keys [list E.$net G.$net]
+        if {[string match NC* $net]} {lappend keys K.$net}
+        spine $x $keys
+        set x [expr {$x + 1.2}]
+    }
     set x [expr {$x0 - $nmain_l / 2 - 3}]
-    foreach keys {{G.NG A.NG} {R.NC G.NC B.NC} {A.PGB B.PGB T.PGB} {A.PCB G.PCB B.PCB}
-                  {R.VSS A.VSS B.VSS}} {
+    foreach keys {{G.NG A.NG} {R.NC G.NC B.NC W.NC1 W.NC2 W.NC3 W.NC4} {A.PGB B.PGB T.PGB}
+                  {A.PCB G.PCB B.PCB W.PCB1 W.PCB2} {R.VSS A.VSS B.VSS R2.VSS} {A.VDD B.VDD}} {
         spine $x $keys
         set x [expr {$x - 1.2}]
     }
@@ -495,6 +633,9 @@ proc draw_bank {} {
     foreach key {B.VDD A.VSS G.PDI T.PG G.PC T.PGB G.PCB G.NG G.NC
                  A.SNK1 A.SNK2 A.SNK3 A.SNK4 B.SRC1 B.SRC2} {
         pin $key
+    }
+    foreach key {G.NC1 G.NC2 G.NC3 G.NC4 G.PCB1 G.PCB2} {
+        pin $key 0
     }
     draw_tracks
     gds write trobi_bank.gds
