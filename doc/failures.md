@@ -228,6 +228,15 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   read nets hierarchically and a ring that touches nothing stays a net of its own device cell.
   Fix: a tie from each ring's corner to its rail track, li joins along the stack and the resistor
   rings, and latchup.py reads the layout flat and fails on any tap without a labelled net.
+- **Bank's source switches drawn at L=0.5 after the schematic moved them to L=4 (ae82378).** Found
+  reading layout/trobi.tcl against ip/trobi_bank.spice while drawing the pin clamps. Fix: the
+  switches are drawn at L=4, at a pitch taken from their ring.
+- **PGB diode cascodes on NC (`signoff run signoff/trobi_bank.toml --only drc,lvs`: PCB lacks 4
+  pfet_01v8_lvt gates).** Cause: one table of cascode gates served both rows, and PGB names an NMOS
+  feed unit on NC as well as a PMOS diode unit on PCB. Fix: a gate table for each row.
+- **Sink clamps' gate pads 0.13 um from their columns (same run, m1.2 at each KSNK).** Cause: at
+  L=0.15 the columns' met1 reaches the diffusion edge right under the gate contact, whose pad is
+  tall and narrow. Fix: gate pads of gates under 0.5 um are drawn wide and flat.
 
 ## Model
 - **Start-up time 31 us at ss_cold_rlow and 37 us at ss_cold against 0.89 and 0.98 us in the whole
