@@ -48,15 +48,15 @@ XRNCB    NRN   NG  NG            sky130_fd_pr__res_high_po   w=1    l=52
 XND_U1   NG    NC  NG  VSS       trobi_bank_nu
 XND_U2   NG    NC  NG  VSS       trobi_bank_nu
 
-* Sinks, two units each
-XSNK1_U1 SNK1  NC  NG  VSS       trobi_bank_nu
-XSNK1_U2 SNK1  NC  NG  VSS       trobi_bank_nu
-XSNK2_U1 SNK2  NC  NG  VSS       trobi_bank_nu
-XSNK2_U2 SNK2  NC  NG  VSS       trobi_bank_nu
-XSNK3_U1 SNK3  NC  NG  VSS       trobi_bank_nu
-XSNK3_U2 SNK3  NC  NG  VSS       trobi_bank_nu
-XSNK4_U1 SNK4  NC  NG  VSS       trobi_bank_nu
-XSNK4_U2 SNK4  NC  NG  VSS       trobi_bank_nu
+* Sinks, two units each, each pair on its own cascode gate
+XSNK1_U1 SNK1  NC1 NG  VSS       trobi_bank_nu
+XSNK1_U2 SNK1  NC1 NG  VSS       trobi_bank_nu
+XSNK2_U1 SNK2  NC2 NG  VSS       trobi_bank_nu
+XSNK2_U2 SNK2  NC2 NG  VSS       trobi_bank_nu
+XSNK3_U1 SNK3  NC3 NG  VSS       trobi_bank_nu
+XSNK3_U2 SNK3  NC3 NG  VSS       trobi_bank_nu
+XSNK4_U1 SNK4  NC4 NG  VSS       trobi_bank_nu
+XSNK4_U2 SNK4  NC4 NG  VSS       trobi_bank_nu
 
 * Source-rail feed, 20 uA for the gm to settle
 XNF_U1   PGB   NC  NG  VSS       trobi_bank_nu
@@ -71,11 +71,11 @@ XPD_U2   PGB   PCB PGB VDD PXD2  trobi_bank_pu
 XPD_U3   PGB   PCB PGB VDD PXD3  trobi_bank_pu
 XPD_U4   PGB   PCB PGB VDD PXD4  trobi_bank_pu
 
-* Sources, two units each
-XSRC1_U1 SRC1  PCB PGB VDD PXS11 trobi_bank_pu
-XSRC1_U2 SRC1  PCB PGB VDD PXS12 trobi_bank_pu
-XSRC2_U1 SRC2  PCB PGB VDD PXS21 trobi_bank_pu
-XSRC2_U2 SRC2  PCB PGB VDD PXS22 trobi_bank_pu
+* Sources, two units each, each pair on its own cascode gate
+XSRC1_U1 SRC1  PCB1 PGB VDD PXS11 trobi_bank_pu
+XSRC1_U2 SRC1  PCB1 PGB VDD PXS12 trobi_bank_pu
+XSRC2_U1 SRC2  PCB2 PGB VDD PXS21 trobi_bank_pu
+XSRC2_U2 SRC2  PCB2 PGB VDD PXS22 trobi_bank_pu
 
 * Source pull-downs, gate PDI
 * In power-down each pulls its source unit's PX to VSS. With PGB at VDD the lvt mains still leak at
@@ -93,6 +93,45 @@ XSW22    PXS22 PDI VSS VSS       sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 
 XMNB     PCB   NG  VSS VSS       sky130_fd_pr__nfet_01v8     w=3.4  l=13.5 nf=1 ad=0.986  as=0.986  pd=7.38   ps=7.38
 * MPB, sized to hold PCB one main VSD,sat plus margin below the diode's VSG
 XMPB     PCB   PCB VDD VDD       sky130_fd_pr__pfet_01v8_lvt w=1    l=6    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* --- Consumer sleep ----------------------------------------------------------------------------
+* A consumer may let go of its pin (its island's supply off, or a switch in its path open). Each
+* pin then has a clamp that keeps its main saturated, and each output's cascodes sit on a gate of
+* their own behind a filter, so that the other outputs stay within 1 %.
+
+* Sink clamps, gate NC
+* Off while a consumer holds the pin. An open pin stops at NC less the clamp's VGS, 0.39 to
+* 0.46 V over the corners, with the cascode at its edge and the main about 0.1 V above VDS,sat.
+* A lower level (W=8 L=0.3, about 0.33 V) lets the main near triode and moved the others by
+* 2.4 % at ff_hot_rhigh. Short, so that its own gate charge on NC is a few fC.
+XKSNK1   VDD   NC   SNK1 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKSNK2   VDD   NC   SNK2 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKSNK3   VDD   NC   SNK3 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKSNK4   VDD   NC   SNK4 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Source clamps, gate PCB
+* Drawn like the source cascodes (lvt, L=1), so that an open pin stops at the cascodes' source PX,
+* which sits 0.30 V below VDD at ss_cold and 0.45 V at ff_hot. Only a clamp like the cascode
+* follows PX from PCB: a standard-VT clamp let the pin pass PX at ss_cold (4.4 %), and a short lvt
+* one conducts at 125 C well inside the consumer's range.
+XKSRC1   VSS   PCB  SRC1 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKSRC2   VSS   PCB  SRC2 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Cascode gate filters, 200 kOhm each
+* An open pin's step reaches its cascodes' gate through Cgd. On the shared NC or PCB that kick
+* moved every other output by 3 % within nanoseconds; behind a filter it reaches the rail over
+* about 100 ns. The sinks' gates get 0.2 pF each and the sources' none, because NC's feed and
+* PCB's generator (about 1 uA) must charge them at every start.
+XRNC1    NC    NC1  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XRNC2    NC    NC2  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XRNC3    NC    NC3  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XRNC4    NC    NC4  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XRPCB1   PCB   PCB1 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XRPCB2   PCB   PCB2 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+XCNC1    NC1   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCNC2    NC2   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCNC3    NC3   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCNC4    NC4   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
 * No wire loads here: the extracted layout carries them
 .ends trobi_bank

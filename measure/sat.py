@@ -95,13 +95,19 @@ def under(devices, model, cascodes, **pins):
     return [dev for dev in pick(devices, model, **pins) if dev[2]["d"] in feet]
 
 
+def cascodes_on(devices, model, nets):
+    """The bank's cascodes whose drain is one of the nets. Each output's cascodes have a gate of
+    their own, so they are known by their drain; a pin clamp has a rail on one side instead."""
+    return [dev for dev in pick(devices, model) if dev[2]["d"] in nets
+            and dev[2]["s"] not in ("vdd", "vss")]
+
+
 def roles(core, bank):
     """{role: [devices]}: the devices held to 50 mV above saturation, and the mirror halves."""
     diode_cascode = pick(core, PFET, g="PC", d="PG")
     out_cascode = pick(core, PFET, g="PC", d="NX")
-    n_cascodes = [c for c in pick(bank, NFET, g="NC") if c[2]["d"] in ("snk1", "snk2", "snk3",
-                                                                          "snk4", "pgb")]
-    p_cascodes = [c for c in pick(bank, PLVT, g="PCB") if c[2]["d"] in ("src1", "src2")]
+    n_cascodes = cascodes_on(bank, NFET, ("snk1", "snk2", "snk3", "snk4", "pgb"))
+    p_cascodes = cascodes_on(bank, PLVT, ("src1", "src2"))
     found = {
         "MN1": pick(core, NLVT, d="NX", g="NY", s="VSS"),
         "MN2": pick(core, NLVT, d="PG", g="NXG", s="NY"),
@@ -112,15 +118,16 @@ def roles(core, bank):
         "MP2C": out_cascode,
         "MPF": pick(bank, PLVT, g="PG", s="VDD"),
         "MPFC": pick(bank, PFET, g="PC", d="NC"),
-        "NMOS mains": under(bank, NFET, pick(bank, NFET, g="NC"), g="NG", s="VSS"),
+        "NMOS mains": under(bank, NFET, n_cascodes + cascodes_on(bank, NFET, ("ng",)), g="NG",
+                            s="VSS"),
         "NMOS output cascodes": n_cascodes,
-        "PMOS mains": under(bank, PLVT, pick(bank, PLVT, g="PCB"), g="PGB", s="VDD"),
+        "PMOS mains": under(bank, PLVT, p_cascodes + cascodes_on(bank, PLVT, ("pgb",)), g="PGB",
+                            s="VDD"),
         "PMOS output cascodes": p_cascodes,
     }
     for out in OUTPUT_NETS + ("NG", "PGB"):
         kind = NFET if out.startswith("SNK") or out == "NG" else PLVT
-        gate = "NC" if kind == NFET else "PCB"
-        cascodes = pick(bank, kind, g=gate, d=out)
+        cascodes = cascodes_on(bank, kind, (out.lower(),))
         found[f"{out} cascode"] = cascodes
         found[f"{out} main"] = under(bank, kind, cascodes)
     empty = [role for role, devs in found.items() if not devs]

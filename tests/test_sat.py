@@ -22,9 +22,11 @@ def schematic_netlist(tmp_path):
     return str(path)
 
 
-def flat_netlist(tmp_path, swap=False):
+def flat_netlist(tmp_path, swap=False, clamps=None):
     """Core and bank as flat extractions: X0, X1, ... with place-named inner nets. With swap, the
-    core's two mirror halves are written in the other order."""
+    core's two mirror halves are written in the other order. With clamps ("rail first" or "pin
+    first"), each output's cascodes get a gate of their own and each pin a clamp to a rail,
+    written with its terminals in that order."""
     n = iter(range(1000))
     lines = [".subckt trobi_core VDD VSS PG PC NX NXG NY"]
     halves = [("PG", "net_a"), ("NX", "net_b")]
@@ -41,11 +43,20 @@ def flat_netlist(tmp_path, swap=False):
               f"X{next(n)} NC PC npf VDD {PFET} w=11.25 l=0.5",
               f"X{next(n)} VSS VSS VSS VSS {NFET} w=13.5 l=13.5"]
     for k, out in enumerate(["NG"] * 2 + ["SNK1", "SNK2", "SNK3", "SNK4"] * 2 + ["PGB"] * 4):
+        gate = f"net_g{out}" if clamps and out.startswith("SNK") else "NC"
         lines += [f"X{next(n)} net_n{k} NG VSS VSS {NFET} w=13.5 l=13.5",
-                  f"X{next(n)} {out} NC net_n{k} VSS {NFET} w=8 l=2"]
+                  f"X{next(n)} {out} {gate} net_n{k} VSS {NFET} w=8 l=2"]
     for k, out in enumerate(["PGB"] * 4 + ["SRC1", "SRC2"] * 2):
+        gate = f"net_g{out}" if clamps and out.startswith("SRC") else "PCB"
         lines += [f"X{next(n)} net_p{k} PGB VDD VDD {PLVT} w=30 l=12",
-                  f"X{next(n)} {out} PCB net_p{k} VDD {PLVT} w=20 l=1"]
+                  f"X{next(n)} {out} {gate} net_p{k} VDD {PLVT} w=20 l=1"]
+    for out, rail, gate, model in [("SNK1", "VDD", "NC", NFET), ("SNK2", "VDD", "NC", NFET),
+                                   ("SNK3", "VDD", "NC", NFET), ("SNK4", "VDD", "NC", NFET),
+                                   ("SRC1", "VSS", "PCB", PLVT), ("SRC2", "VSS", "PCB", PLVT)]:
+        ends = (rail, out) if clamps == "rail first" else (out, rail)
+        body = "VSS" if model == NFET else "VDD"
+        if clamps:
+            lines += [f"X{next(n)} {ends[0]} {gate} {ends[1]} {body} {model} w=8 l=0.35"]
     lines += [f"X{next(n)} PCB PCB VDD VDD {PLVT} w=1 l=6", ".ends trobi_bank"]
     path = tmp_path / "flat.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -78,6 +89,18 @@ def test_flat_roles_in_either_order(tmp_path, swap):
     assert all(d[2]["d"] != d[2]["s"] for role in found.values() for d in role)  # no dummy
     assert len(found["PMOS output cascodes"]) == 4 and len(found["MP2C"]) == 8
     assert all(p.startswith("xdut.xbank.") for p in paths(found, "NMOS mains"))
+
+
+@pytest.mark.parametrize("clamps", ["rail first", "pin first"])
+def test_pin_clamps_are_not_cascodes(tmp_path, clamps):
+    found = sat.find(flat_netlist(tmp_path, clamps=clamps))
+    for out in ("SNK1", "SNK4", "SRC1", "SRC2"):
+        assert len(found[f"{out} cascode"]) == 2 and len(found[f"{out} main"]) == 2
+    assert len(found["NMOS output cascodes"]) == 12 and len(found["PMOS output cascodes"]) == 4
+    assert len(found["NMOS mains"]) == 14 and len(found["PMOS mains"]) == 8
+    held = [d for role in sat.HELD for d in found[role]]
+    assert not [d for d in held if {d[2]["d"], d[2]["s"]} & {"vdd", "vss"} and d[1] == NFET
+                and d[2]["g"] == "nc"]  # no sink clamp among the held devices
 
 
 def test_missing_block_gives_no_figure(tmp_path):

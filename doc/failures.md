@@ -77,6 +77,23 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   standard-VT feed cascode with PC clamped to VDD.
 - **Standard-VT cascodes on the PMOS units (tried, rejected).** They pulled PCB to 0.1 V at ss_cold and
   the sources came out 1.2 to 3.2 times too large.
+- **A consumer that let go of its pin moved the other outputs by up to 31 % (sleep bench, tt, SNK1's
+  path opened for 1 us: SNK2 -31 % and +24 %, the sources 9 %).** Cause: the open sink's stack fell
+  into triode and its gate charge moved NG and NC, which recover in about 150 ns, and the pin's
+  step kicked the shared NC through the cascodes' Cgd, a spike of a few ns on every other sink.
+  Fix: a clamp on each pin that holds its main saturated, and a 200 kOhm filter on each output's
+  cascode gate (0.2 pF on the sinks'). Worst 0.93 % over both switches, a sink and a source, five
+  corners.
+- **Clamps that did not hold (sleep bench).** An lvt clamp on the shared NC without filters: 13 to
+  16 % spikes at tt. Sink clamps on each output's filtered gate: the clamp's own charge sagged it
+  and the pin fell to 0.17 V (5.8 %). A sink clamp stopping the pin at 0.33 V (W=8 L=0.3): the main
+  near triode, 2.4 % at ff_hot_rhigh. No source clamps: 72 % at ff_hot_rhigh. Standard-VT source
+  clamps let the pin pass PX at ss_cold (4.4 %), and short lvt ones conduct at 125 C inside the
+  consumer's range (the source then needs 0.85 V below VDD at ff_hot, compliance bench).
+- **0.82 pF on every cascode gate filter slowed the start (startup bench, 100 ns ramp, ff_hot_rhigh:
+  settle 2.02 us).** Cause: NC's feed and PCB's 1 uA generator charge the filters at every start.
+  Fix: 0.2 pF on the sinks' gates and none on the sources' (1.44 us, against 1.38 us without the
+  filters).
 
 ## Flag
 - **Replica in another model width bin.** A single W=2.5 L=2 replica ran 5 to 22 % below a quarter of
@@ -157,6 +174,12 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **Reference operating point in a 2.4 uA solution (startup bench, ss_cold, schematic: 3 of 40
   samples).** Cause: nodesets on PG, NY and SU alone left the solver that solution. Fix: PC, NG, NC,
   PGB and PCB guessed too in benches/nodesets.sp (2 of 40 samples).
+
+- **A DC sweep of a pin took gmin stepping at every point (compliance bench, ss_cold and ff_hot:
+  about 30 s a pin, 4.5 min a corner).** Newton from the previous point does not converge there
+  even with 2000 iterations, and tf crashed ngspice. Fix: the pin is ramped over 100 us in a
+  transient (its capacitance draws under 2 pA), and the output resistance comes from an AC run at
+  the consumer's voltage (about 10 s a corner).
 
 ## Layout
 - **Two PMOS gates floating in the first bank layout (`signoff run signoff/trobi_bank.toml --only
