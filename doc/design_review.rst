@@ -282,6 +282,30 @@ The table holds every finding in the order it was raised.
      - None: the model's worst ratio sigma (0.394 % at tt, snk1/src1) sits above the 40-sample
        bench's worst (0.357 %, snk2/src2), so the omission does not flatter the figure.
      - model bench (model_ratio_sigma_pct); mismatch bench; doc/records/ratio_yield.md.
+   * - R8-2
+     - A consumer that lets go of its pin moves every other output: SNK1's path opened for 1 us
+       moved SNK2 by -31 % and +24 % and the sources by 9 % (sleep bench, tt, schematic).
+     - high
+     - A clamp on each pin holds its main saturated while the pin is open (sinks: nfet_01v8 W=8
+       L=0.15 from VDD, gate NC; sources: pfet_01v8_lvt W=32 L=1 to VSS, gate PCB), and each
+       output's cascodes sit on a gate of their own behind 200 kOhm (0.2 pF on the sinks'). Worst
+       0.93 % (ff_hot, SRC1's consumer asleep).
+     - ``sleep_others`` at every corner: SNK1 and SRC1, path and supply switched.
+   * - R8-6
+     - No bench showed an output's compliance or output resistance; the README's pin ranges came
+       from no run.
+     - medium
+     - A compliance bench ramps each pin from VSS to VDD with the other outputs on their consumers.
+       Each output needs at most 0.65 V (sinks) and 0.70 V (sources, ff_hot) to stay within 1 %;
+       0.75 V is stated. Output resistance 57 MOhm and more.
+     - ``compliance`` at every corner; ``output_resistance`` printed.
+   * - R8-11 (supply rejection)
+     - Supply rejection had no figure.
+     - low
+     - An AC bench moves the IP's supply alone: -34.8 dB at 1 kHz, -18.1 dB at 1 MHz and -8.2 dB at
+       10 MHz at worst, (dI/I)/(dV/V), ff_hot_rhigh, SRC1. The source clamps' source junction on
+       their n-well (VDD) costs up to 7 dB at 10 MHz against the bank without clamps.
+     - ``psrr_1k``, ``psrr_1m`` and ``psrr_10m`` printed at every corner.
 
 3. Runs at the crossings
 ========================

@@ -157,8 +157,8 @@ The function plot is build/function_tt.png of `make run` (`signoff sim signoff/t
 | VDD | supply | 1.62 to 1.98 V | supply, power-gated with the island |
 | VSS | ground | | ground |
 | PD | in | VDD | power-down, active high, CMOS; drives only the input buffer |
-| SNK1..SNK4 | in (current) | 0.7 V to VDD at the pin | 10 uA sinks, cascoded NMOS |
-| SRC1..SRC2 | out (current) | VSS to VDD - 0.7 V at the pin | 10 uA sources, cascoded PMOS |
+| SNK1..SNK4 | in (current) | 0.75 V to VDD at the pin | 10 uA sinks, cascoded NMOS; may be left open |
+| SRC1..SRC2 | out (current) | VSS to VDD - 0.75 V at the pin | 10 uA sources, cascoded PMOS; may be left open |
 | BGOOD | out | VDD | bias good, CMOS; high once every output is within 5 % of final; low in power-down |
 
 ## Key parameters
