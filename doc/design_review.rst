@@ -303,8 +303,9 @@ The table holds every finding in the order it was raised.
      - Supply rejection had no figure.
      - low
      - An AC bench moves the IP's supply alone: -34.8 dB at 1 kHz, -18.1 dB at 1 MHz and -8.2 dB at
-       10 MHz at worst, (dI/I)/(dV/V), ff_hot_rhigh, SRC1. The source clamps' source junction on
-       their n-well (VDD) costs up to 7 dB at 10 MHz against the bank without clamps.
+       10 MHz at worst, (dI/I)/(dV/V), ff_hot_rhigh, SRC1. The source clamps' capacitance from the
+       pin to their n-well and gate, and the filters on the sources' cascode gates, cost up to 7 dB
+       at 10 MHz against the bank without them; 1 kHz and 1 MHz are unchanged.
      - ``psrr_1k``, ``psrr_1m`` and ``psrr_10m`` printed at every corner.
 
 3. Runs at the crossings
