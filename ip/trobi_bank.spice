@@ -110,29 +110,24 @@ XKSNK3   VDD   NC   SNK3 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 
 XKSNK4   VDD   NC   SNK4 VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Source clamps, gate PCB
-* The source cascode's own kind and length at a little below its current density, so that an
-* open pin stops just below the cascodes' source PX, which moves from VDD - 0.30 V (ss_cold) to
-* VDD - 0.45 V (ff_hot). PCB is no fixed offset from PX over the corners: a standard-VT clamp
-* let the pin pass PX at ss_cold (4.4 %), and a short lvt one conducts at 125 C well inside the
-* consumer's range.
-XKSRC1   VSS   PCB  SRC1 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XKSRC2   VSS   PCB  SRC2 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Drawn like the source cascodes (lvt, L=1), so that an open pin stops at the cascodes' source PX,
+* which sits 0.30 V below VDD at ss_cold and 0.45 V at ff_hot. Only a clamp like the cascode
+* follows PX from PCB: a standard-VT clamp let the pin pass PX at ss_cold (4.4 %), and a short lvt
+* one conducts at 125 C well inside the consumer's range.
+XKSRC1   VSS   PCB  SRC1 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=4.64 pd=65.16 ps=32.58
+XKSRC2   VSS   PCB  SRC2 VDD     sky130_fd_pr__pfet_01v8_lvt w=32   l=1    nf=2 ad=9.28 as=4.64 pd=65.16 ps=32.58
 
 * Cascode gate filters, 200 kOhm each
 * An open pin's step reaches its cascodes' gate through Cgd. On the shared NC or PCB that kick
 * moved every other output by 3 % within nanoseconds; behind a filter it reaches the rail over
-* about 100 ns. The sinks' gates get 0.2 pF each and the sources' none, because NC's feed and
-* PCB's generator (about 1 uA) must charge them at every start.
+* about 60 ns on the cascodes' own gate capacitance. A further 0.2 pF on each sink gate slowed the
+* release to 1.82 us at ff_hot_rhigh, against 1.59 us without it.
 XRNC1    NC    NC1  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRNC2    NC    NC2  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRNC3    NC    NC3  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRNC4    NC    NC4  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRPCB1   PCB   PCB1 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRPCB2   PCB   PCB2 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
-XCNC1    NC1   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-XCNC2    NC2   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-XCNC3    NC3   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-XCNC4    NC4   VSS               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
 * No wire loads here: the extracted layout carries them
 .ends trobi_bank

@@ -286,7 +286,6 @@ proc draw_bank {} {
     set ksnk_w  8;     set ksnk_l  0.15
     set ksrc_w  16;    set ksrc_l  1;    set ksrc_nf  2
     set rf_w    0.35;  set rf_l    200
-    set cf_w    10
     set npitch  [expr {$nmain_l + $ncas_l + 1.5}]
     set ppitch  [expr {$pmain_l + $pcas_l + 2}]
 
@@ -323,11 +322,6 @@ proc draw_bank {} {
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $rf_w l $rf_l wmin $rf_w wmax $rf_w]]
     lassign [ring_half] rf_ring_y rf_ring_x
-    set cf    "cap_mim_m3_1_w${cf_w}_l${cf_w}"
-    load $cf -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cf_w l $cf_w]]
     load trobi_bank -silent
 
     # Row heights and tracks, bottom to top
@@ -588,38 +582,10 @@ proc draw_bank {} {
     via1 $x [track_y R2.VSS]
     track_at R2.VSS $x
 
-    # Filter capacitors, a column right of MNB beyond the east spines
-    # Top plates (met4) leave to the west on NC1 to NC4. The bottom plates (met3) are joined by a
-    # met3 strip on the east side, which reaches VSS on A.VSS.
-    set x_spine [expr {$x_end + 0.8}]
-    set x_cap [expr {$x_spine + 6 * 1.2 + 7.5 + $cf_w / 2.0}]
-    set cap_pitch [expr {$cf_w + 1.6}]
-    set y [expr {[track_y A.VSS] + 7.0}]
-    foreach net {NC1 NC2 NC3 NC4} {
-        box values 0 0 0 0
-        getcell $cf child 0 0 parent [um $x_cap] [um $y]
-        track K.$net $net $y
-        set xv [expr {$x_cap - $cf_w / 2.0 - 2.5}]
-        hwire metal4 $y $xv [expr {$x_cap - $cf_w / 2.0}] 0.8
-        apply $via3 $xv $y
-        apply $via2 $xv $y
-        hwire metal3 $y [expr {$xv - 0.4}] [expr {$xv + 0.4}] 0.8
-        track_at K.$net $xv
-        set y [expr {$y - $cap_pitch}]
-    }
-    set y_plate [expr {$cf_w / 2.0 + 0.2}]
-    set xs [expr {$x_cap + $cf_w / 2.0 + 0.93}]
-    rect metal3 [expr {$xs - 0.1}] [expr {$y + $cap_pitch - $y_plate}] [expr {$xs + 0.6}] \
-        [expr {[track_y A.VSS] + 7.0 + $y_plate}]
-    apply $via2 [expr {$xs + 0.25}] [track_y A.VSS]
-    track_at A.VSS [expr {$xs + 0.25}]
-
     # Spines, east for the filtered gates, west for the rest
-    set x $x_spine
+    set x [expr {$x_end + 0.8}]
     foreach net {NC1 NC2 NC3 NC4 PCB1 PCB2} {
-        set keys [list E.$net G.$net]
-        if {[string match NC* $net]} {lappend keys K.$net}
-        spine $x $keys
+        spine $x [list E.$net G.$net]
         set x [expr {$x + 1.2}]
     }
     set x [expr {$x0 - $nmain_l / 2 - 3}]
