@@ -6,6 +6,7 @@
 * --- Force --------------------------------------------------------------------------------------
 Vdd  vdd 0 dc {vdd}
 Vpdi pdi 0 0
+Vpdb pdb vdd 0
 Iref pg  0 dc 10u
 * MN3's share of the core current, as the follower's load
 Ipc  pc  0 dc 2.5u
@@ -17,7 +18,7 @@ XMP1C pg  pc np1 vdd sky130_fd_pr__pfet_01v8     w=90 l=0.5 nf=8 ad=26.1 as=26.1
 XMNF  vdd pg pc  0   sky130_fd_pr__nfet_01v8     w=4  l=2   nf=1 ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * --- DUT ----------------------------------------------------------------------------------------
-Xbank vdd 0 pdi pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
+Xbank vdd 0 pdi pdb pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
 
 * --- Loads --------------------------------------------------------------------------------------
 * The fixture's consumers

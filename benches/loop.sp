@@ -17,7 +17,7 @@ Vpdin pdin 0 0
 XPD    vddi  0 pd  pdi pdb pg pc nx ny pgb pcb ng nc trobi_pd
 XCORE  vddi  0 pg  pc  nx  nxg ny trobi_core
 XSU    vddsu 0 pdi pdb pc  nx ny su ng pgb pcb trobi_startup
-XBANK  vddi  0 pdi pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
+XBANK  vddi  0 pdi pdb pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
 XBGOOD vddi  0 pdi pdb su  ny pgb pcb bgood trobi_bgood
 Lbrk nx  nxg 1G
 Cinj nxg inj 1G

@@ -12,10 +12,11 @@
 * ac 1 only names the supply as the input that .noise asks for
 Vsup vdd 0 dc {vdd} ac 1
 Vpdi pdi 0 0
+Vpdb pdb vdd 0
 
 * --- DUT
 Xcore vdd 0 pg pc nx nx ny trobi_core
-Xbank vdd 0 pdi pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
+Xbank vdd 0 pdi pdb pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank
 .nodeset v(ny)=0.55 v(nx)=1.0 v(pg)={vdd-0.55} v(pc)={vdd-1.3}
 + v(ng)=0.72 v(nc)=1.06 v(pgb)={vdd-0.75} v(pcb)={vdd-1.0}
 

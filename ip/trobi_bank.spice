@@ -24,7 +24,7 @@ XM PX PGB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=12 nf=1 ad=8.7 as=8.7 pd=60
 XC D  PCB PX  VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1  nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends trobi_bank_pu
 
-.subckt trobi_bank VDD VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2
+.subckt trobi_bank VDD VSS PDI PDB PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2
 
 * --- Feed and NC generator ----------------------------------------------------------------------
 * NC and PCB have no zero-current state of their own, so the bank comes up with PG and PC.
@@ -128,6 +128,18 @@ XRNC3    NC    NC3  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRNC4    NC    NC4  VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRPCB1   PCB   PCB1 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
 XRPCB2   PCB   PCB2 VSS          sky130_fd_pr__res_high_po   w=0.35 l=200
+
+* --- Power-down of the filtered gates ----------------------------------------------------------
+* Each output's cascode gate is cut with its diode's, so that no output runs for the filter's time
+* while its diode is off. Left to the filters, a PD pulse of 5 to 10 ns drove the sinks 73 % over
+* their final at ff_hot_rhigh. The NC clamps are slow (and so is trobi_pd's on NC), because a fast
+* one turned the cascodes off within 2 ns and their channel charge came out of the pins.
+XDNC1    NC1   PDI  VSS VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNC2    NC2   PDI  VSS VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNC3    NC3   PDI  VSS VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDNC4    NC4   PDI  VSS VSS      sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XDPCB1   PCB1  PDB  VDD VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XDPCB2   PCB2  PDB  VDD VDD      sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * No wire loads here: the extracted layout carries them
 .ends trobi_bank

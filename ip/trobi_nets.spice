@@ -9,6 +9,6 @@
 XPD    VDD   VSS PD  PDI PDB PG PC NX NY PGB PCB NG NC trobi_pd
 XCORE  VDD   VSS PG  PC  NX  NX NY trobi_core
 XSU    VDDSU VSS PDI PDB PC  NX NY SU NG PGB PCB trobi_startup
-XBANK  VDD   VSS PDI PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 trobi_bank
+XBANK  VDD   VSS PDI PDB PG PC PGB PCB NG NC SNK1 SNK2 SNK3 SNK4 SRC1 SRC2 trobi_bank
 XBGOOD VDD   VSS PDI PDB SU  NY PGB PCB BGOOD trobi_bgood
 .ends trobi_nets

@@ -62,7 +62,7 @@ XCPCB PCB PDB VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   a
 XCNX  NX  PDI VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XCNY  NY  PDI VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XCNG  NG  PDI VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XCNC  NC  PDI VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XCNC  NC  PDI VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- Wire loads ---------------------------------------------------------------------------------
 * Estimated, until the block is drawn and extracted

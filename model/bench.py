@@ -138,7 +138,7 @@ def blocks_deck(env, found, temp_c, vdd_v):
         "Vbrk  brk 0 dc 0 ac 0",
         "Inx   0 nx dc 0 ac 0",
         "Xsu   vdd 0 pdi pdb pc nx ny su ng pgb pcb trobi_startup",
-        "Xbank vdd 0 pdi pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank",
+        "Xbank vdd 0 pdi pdb pg pc pgb pcb ng nc snk1 snk2 snk3 snk4 src1 src2 trobi_bank",
         "Ing   0 ng dc 0 ac 0",
         *consumers(),
         "* R1's drawn segments in series, forced at VGS1",
