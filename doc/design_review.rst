@@ -295,6 +295,44 @@ The table holds every finding in the order it was raised.
        five corners).
      - forced_settle, forced_flag, forced_lead; dip_settle, dip_flag, dip_lead, dip_overshoot;
        pdglitch_settle, pdglitch_flag, pdglitch_lead, pdglitch_overshoot (every corner).
+   * - R8-2
+     - A consumer that lets go of its pin moves every other output: SNK1's path opened for 1 us
+       moved SNK2 by -31 % and +24 % and the sources by 9 % (sleep bench, tt, schematic).
+     - high
+     - A clamp on each pin holds its main saturated while the pin is open (sinks: nfet_01v8 W=8
+       L=0.15 from VDD, gate NC; sources: pfet_01v8_lvt W=32 L=1 to VSS, gate PCB), and each
+       output's cascodes sit on a gate of their own behind 200 kOhm, with its own power-down clamp.
+       Worst 1.55 % (ff_hot_rhigh, SNK1's path opened; sleep bench, schematic).
+     - ``sleep_others`` at every corner: SNK1 and SRC1, path and supply switched.
+   * - R8-6
+     - No bench showed an output's compliance or output resistance; the README's pin ranges came
+       from no run.
+     - medium
+     - A compliance bench ramps each pin from VSS to VDD with the other outputs on their consumers.
+       Each output needs at most 0.65 V (sinks) and 0.70 V (sources, ff_hot) to stay within 1 %;
+       0.75 V is stated. Output resistance 57 MOhm and more.
+     - ``compliance`` at every corner; ``output_resistance`` printed.
+   * - R8-11 (supply rejection)
+     - Supply rejection had no figure.
+     - low
+     - An AC bench moves the IP's supply alone: -34.8 dB at 1 kHz, -18.1 dB at 1 MHz and -8.2 dB at
+       10 MHz at worst, (dI/I)/(dV/V), ff_hot_rhigh, SRC1. The source clamps' capacitance from the
+       pin to their n-well and gate, and the filters on the sources' cascode gates, cost up to 7 dB
+       at 10 MHz against the bank without them; 1 kHz and 1 MHz are unchanged.
+     - ``psrr_1k``, ``psrr_1m`` and ``psrr_10m`` printed at every corner.
+   * - R8-11 (the others)
+     - PC at 0.113 V at ss_cold_rlow with MPFC in weak inversion; the bank's centroid is one 272 um
+       row; CX covered part of the cascode row; RNC had no dummies; wire resistance is not
+       extracted; multi-finger devices carried single-finger junction areas; BGOOD stays near
+       0.9 V for about a microsecond after the supply falls to 0.5 V.
+     - low
+     - CX now clears the cascode row, RNC sits between dummies, and every multi-finger device carries
+       its drawn junction areas. Left as they are, each with its reason: PC keeps every saturation
+       row (sat bench); the one-row centroid cancels a linear gradient, and the ratio sigma rows
+       hold; wire resistance moves the worst output by -0.7 to -1.2 % at ss_cold, inside the
+       accuracy rows, and is listed in the README; BGOOD's slow fall at 0.5 V is where the flag has
+       no meaning (S4-7).
+     - sat_margin, mirror_error, ratio rows; layout/latchup.py; LVS.
    * - R8-3, R8-4, R8-5, R8-7
      - The model agrees with the transistors by construction; its supply coefficient is six times
        low; the saturation, mirror-error and compliance figures and several model formulas have no
@@ -371,31 +409,24 @@ The table holds every finding in the order it was raised.
      - The lead now counts a flag that stays high from t_begin as rising at t_begin, so that outputs
        outside 5 % under a high flag still give a negative lead (tests/test_measure.py).
      - pdglitch_lead; test_lead_with_the_flag_high_throughout.
-   * - R8-2
-     - A consumer that lets go of its pin moves every other output: SNK1's path opened for 1 us
-       moved SNK2 by -31 % and +24 % and the sources by 9 % (sleep bench, tt, schematic).
+   * - S4-6
+     - With each output's cascodes behind a filter, power-down clamped NC and PCB alone, so a PD
+       pulse of 5 to 10 ns left the outputs on while their diodes were cut: 73 % over final at
+       ff_hot_rhigh (pdrelease bench, schematic).
      - high
-     - A clamp on each pin holds its main saturated while the pin is open (sinks: nfet_01v8 W=8
-       L=0.15 from VDD, gate NC; sources: pfet_01v8_lvt W=32 L=1 to VSS, gate PCB), and each
-       output's cascodes sit on a gate of their own behind 200 kOhm (0.2 pF on the sinks'). Worst
-       0.93 % (ff_hot, SRC1's consumer asleep).
-     - ``sleep_others`` at every corner: SNK1 and SRC1, path and supply switched.
-   * - R8-6
-     - No bench showed an output's compliance or output resistance; the README's pin ranges came
-       from no run.
-     - medium
-     - A compliance bench ramps each pin from VSS to VDD with the other outputs on their consumers.
-       Each output needs at most 0.65 V (sinks) and 0.70 V (sources, ff_hot) to stay within 1 %;
-       0.75 V is stated. Output resistance 57 MOhm and more.
-     - ``compliance`` at every corner; ``output_resistance`` printed.
-   * - R8-11 (supply rejection)
-     - Supply rejection had no figure.
+     - The bank takes PDB, and each filtered gate has its own power-down clamp beside its diode's;
+       the NC clamps are slow (W=0.42, L=2): at most 14 % at the five corners and ff, -40 C, 1.98 V.
+       Filter capacitors were dropped, because they slowed the release to 1.82 us at ff_hot_rhigh.
+     - pdglitch_overshoot, pdrelease_overshoot, sleep_others.
+   * - S4-7
+     - A 20 us dip to exactly 0.5 V leaves BGOOD charged at about 0.8 V, above the dipped supply, for
+       about 4 us at ss_cold and ss_cold_rlow, while the outputs are off: neither the flag's logic nor
+       its supply-loss discharge works well at 0.5 V. Dips to 0.52 V and above, and to 0 V, clear it
+       (brownout bench, schematic).
      - low
-     - An AC bench moves the IP's supply alone: -34.8 dB at 1 kHz, -18.1 dB at 1 MHz and -8.2 dB at
-       10 MHz at worst, (dI/I)/(dV/V), ff_hot_rhigh, SRC1. The source clamps' capacitance from the
-       pin to their n-well and gate, and the filters on the sources' cascode gates, cost up to 7 dB
-       at 10 MHz against the bank without them; 1 kHz and 1 MHz are unchanged.
-     - ``psrr_1k``, ``psrr_1m`` and ``psrr_10m`` printed at every corner.
+     - None: 0.5 V is the supply below which the measurement gives BGOOD no meaning, and a consumer
+       on the same supply cannot read it there. Listed in the README's known limitations.
+     - brownout bench at vlow = 0.5, 0.52, 0.55 (outside CI).
 
 3. Runs at the crossings
 ========================

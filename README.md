@@ -197,13 +197,13 @@ Every figure is untrimmed.
 
 ## Known limitations
 
-- Review finding R6-1 stays open. At ss_cold, in 2 of 40 fixed-seed mismatch samples, the start-up
-  decks' reference operating point (taken from nodesets) lands on a second DC solution at 2.4 uA
-  while the transient settles at the running state; on the schematic alone 2 of 40 do so at
-  ss_cold_rlow. measure/post.py refuses such a reference, and every row judged in CI holds, but no
-  small-signal test has shown that solution unstable (doc/design_review.rst, doc/attempts.md).
 - The flag and power-down blocks are not drawn; they are simulated from their netlists with
-  estimated wire loads. Extraction is capacitance only.
+  estimated wire loads. Extraction is capacitance only: wire resistance, which moves the worst
+  output by -0.7 to -1.2 % at ss_cold, is not in the extracted runs.
+- A supply dip to exactly 0.5 V leaves BGOOD charged at about 0.8 V for about 4 us at ss_cold while
+  the outputs are off (review finding S4-7); dips to 0.52 V and above, and to 0 V, clear it.
+- The model still takes its output current from one whole-circuit operating point, and the drawn
+  blocks have no boundary, edge pins or LEF yet; both stand in signoff/pending.
 
 ## Use
 

@@ -96,7 +96,23 @@ BGOOD (positive when BGOOD rises later).
 
 @timing@
 
-### 4.5 Bias-good flag
+### 4.5 Every starting state
+
+The outputs come back within the release limits from every state that the supply, the PD pin or a
+forced core node can leave. The pulses of 2 ns that the input buffer filters at the slow corners
+leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
+
+@robustness@
+
+### 4.6 Consumers and supply
+
+A consumer may let go of its pin while the others run. Compliance is the voltage each output needs
+across it (pin to VSS for a sink, VDD to pin for a source) to stay within 1 % of its current at its
+consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone.
+
+@consumers@
+
+### 4.7 Bias-good flag
 
 The flag levels and the margins of its comparators are listed below. A margin is the mean less
 3 sigma of 40 fixed-seed samples, as a share of current.
@@ -131,36 +147,46 @@ commands):
 - The output noise spectrum from 1 Hz to 10 MHz at tt (doc/records/noise_tt.md).
 - The ratio yield over 10,000 model draws at each corner (doc/records/ratio_yield.md).
 
-## 6. Consumer compliance
+## 6. Consumers
 
 The benches load every output with the consumer that the IP is sized for. A sink drives the input
 mirror of a consumer, a pfet_01v8_lvt diode W=40 L=1 on the island's supply. A source drives an
 nfet_01v8 diode W=4 L=1 to VSS. With these loads, the least margin of any output's two stacked
 devices above VDS,sat(main) + VDS,sat(cascode) is @compliance@ (sat bench at 1.62, 1.8 and
-1.98 V at every corner, in the CI run of section 4). A consumer whose input sits further from the rail than these diodes must
-keep that margin. Every output is a high-impedance current: a consumer must never pull a sink below
-its compliance or a source above it, and no output may be left open while its value matters.
+1.98 V at every corner, in the CI run of section 4). A sink holds its current within 1 % down to
+0.75 V at its pin and a source up to VDD - 0.75 V (compliance row of section 4.6).
+
+A pin may be left open: a clamp on each pin holds its stack in saturation (a sink's pin stops near
+0.4 V, a source's just below its cascodes' source), and each output's cascodes have a gate of their
+own behind 200 kOhm, so that a consumer switched off and back moves the other outputs by less than
+2 % (sleep_others, section 4.6).
 
 ## 7. Power-down and start-up sequences
 
-**Start-up.** While the supply rises, SU follows it through a small capacitor. SU turns on the
-injector MS1, which lifts the core's node NX, and kicks the bank's rails NG and PCB. A weak keeper
-holds SU high until the core's VGS1 is up, when MS3 pulls SU low and the injection ends. BGOOD stays low
-while SU is high. Once the window comparator sees the core's two branches in their running ratio, the
+**Start-up.** The start-up senses the core's current alone. MS3, a tenth of MN1 on NY, pulls the
+detector node D against twelve long PMOS with their gates on VSS, so that D is high while MN1 carries
+less than about 0.3 to 0.8 uA. D also follows the supply through a small capacitor and is set high in
+power-down. While D is high, SU turns on the injector MS1, which lifts the core's node NX, pulls the
+cascode gate PC down, and kicks the bank's rails: NG to a replica of its running level, and PCB.
+BGOOD stays low while SU is high, and the flag block's own copy of the detector holds its window
+closed while MN1's current is short. Once the window comparator sees the core's two branches in their running ratio, the
 timer charges Ct and BGOOD rises about k*R1*Ct later. The start-up rows hold for ramps of 100 ns
 (at time steps of 1 and 0.1 ns), 10 us and 100 us, and from the core's off state at DC.
 
 **Power-down.** With PD high, the input buffer turns every block off: the mirror gates and cascode
 gates are clamped to VDD, NX, NY and the sink rail to VSS, and the inner nodes of the source units
-are pulled to VSS. BGOOD is driven low. The start-up's storage node is precharged to VDD, so that on release it
-lifts SU by charge sharing and restarts the core at once.
+are pulled to VSS. BGOOD is driven low. The buffer stretches any pulse that passes its input to a
+power-down of at least 23 to 40 ns, through a Schmitt trigger, so that a pulse either leaves the
+outputs alone or ends in a whole restart. The detector node D is set high, so that the release
+restarts the core.
 
 **Release.** When PD falls, the clamps let go, SU is lifted and the core starts as from a supply
-ramp. A PD pulse of 0.1, 1 or 10 us from the running state is followed by a full restart; the
-pdpulse rows cover it.
+ramp. A PD pulse of 2 ns to 10 us from the running state is followed by a full restart, or by
+nothing where the input buffer filters it; the pdpulse and pdglitch rows cover it.
 
-**Supply collapse.** After a collapse to 0 V for 2 or 20 us, or a 10 us dip to 1.0 V, the outputs
-recover and BGOOD falls and rises again no earlier than the outputs are within 5 % (brownout rows).
+**Supply collapse.** After a collapse to 0 V for 2 or 20 us, or a 20 us dip to any level from 0.6 to
+1.2 V, the outputs recover and BGOOD rises again no earlier than the outputs are within 5 % (brownout
+and dip rows).
 
 ## 8. Typical curves
 

@@ -110,8 +110,8 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   into triode and its gate charge moved NG and NC, which recover in about 150 ns, and the pin's
   step kicked the shared NC through the cascodes' Cgd, a spike of a few ns on every other sink.
   Fix: a clamp on each pin that holds its main saturated, and a 200 kOhm filter on each output's
-  cascode gate (0.2 pF on the sinks'). Worst 0.93 % over both switches, a sink and a source, five
-  corners.
+  cascode gate. Worst 1.55 % over both switches, a sink and a source, five corners (schematic,
+  after the filter capacitors were dropped, see below).
 - **Clamps that did not hold (sleep bench).** An lvt clamp on the shared NC without filters: 13 to
   16 % spikes at tt. Sink clamps on each output's filtered gate: the clamp's own charge sagged it
   and the pin fell to 0.17 V (5.8 %). A sink clamp stopping the pin at 0.33 V (W=8 L=0.3): the main
@@ -122,6 +122,17 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   settle 2.02 us).** Cause: NC's feed and PCB's 1 uA generator charge the filters at every start.
   Fix: 0.2 pF on the sinks' gates and none on the sources' (1.44 us, against 1.38 us without the
   filters).
+- **The 0.2 pF on the sink gates still slowed the release (pdrelease bench, ff_hot_rhigh: settle
+  1.82 us, flag 2.73 us, with the stretched power-down).** Fix: no filter capacitors; the cascodes'
+  own gate capacitance sets the filters (settle 1.59 us; sleep_others 1.55 % at ff_hot_rhigh).
+- **Filtered cascode gates left the outputs on while their diodes were cut (pdrelease bench, PD pulses
+  of 5 and 10 ns: 73 % at ff_hot_rhigh, 56 % at ff_hot).** Cause: power-down clamped NC and PCB, and
+  the outputs' gates followed through 200 kOhm. Tried without effect: filters of a quarter of the
+  resistance (sleep_others then 2.3 %), bypass switches across the filters on PDI, the PCB clamps
+  on a local inverted PDI, and no clamps on NC and PCB at all (57 to 90 %). Fix: the bank takes PDB,
+  and each filtered gate has its own power-down clamp beside its diode's, the NC clamps slow (W=0.42,
+  L=2) so that the cascodes' channel charge leaves over several ns (at most 14 %, five corners and
+  ff, -40 C, 1.98 V).
 
 ## Flag
 - **BGOOD high with the core dead (deadflag bench, ff_hot: BGOOD at VDD with every output at 12 nA).**
