@@ -286,6 +286,8 @@ proc draw_bank {} {
     set ksnk_w  8;     set ksnk_l  0.15
     set ksrc_w  16;    set ksrc_l  1;    set ksrc_nf  2
     set rf_w    0.35;  set rf_l    200
+    set dnc_w   0.42;  set dnc_l   2
+    set dpcb_w  1;     set dpcb_l  0.5
     set npitch  [expr {$nmain_l + $ncas_l + 1.5}]
     set ppitch  [expr {$pmain_l + $pcas_l + 2}]
 
@@ -298,6 +300,7 @@ proc draw_bank {} {
     set pgates {SRC1 PCB1 SRC2 PCB2 PGB PCB}
     set nclamps {1 SNK1 3 SNK3 11 SNK4 13 SNK2}
     set pclamps {1 SRC1 7 SRC2}
+    set ndowns  {5 NC1 6 NC2 8 NC3 9 NC4}
 
     set nmain [device sky130_fd_pr__nfet_01v8 $nmain_w $nmain_l]
     set ncas  [device sky130_fd_pr__nfet_01v8 $ncas_w $ncas_l]
@@ -310,6 +313,8 @@ proc draw_bank {} {
     set sw    [device sky130_fd_pr__nfet_01v8 $sw_w $sw_l]
     set ksnk  [device sky130_fd_pr__nfet_01v8 $ksnk_w $ksnk_l]
     set ksrc  [device sky130_fd_pr__pfet_01v8_lvt $ksrc_w $ksrc_l $ksrc_nf]
+    set dnc   [device sky130_fd_pr__nfet_01v8 $dnc_w $dnc_l]
+    set dpcb  [device sky130_fd_pr__pfet_01v8 $dpcb_w $dpcb_l]
     set rnc   [string map {. p} "res_high_po_w${rnc_w}_l${rnc_l}"]
     load $rnc -silent
     box values 0 0 0 0
@@ -341,7 +346,7 @@ proc draw_bank {} {
     }
     set y_pcas [expr {$y + 0.6 + $pcas_w / 2 + 1.0}]
     set y [expr {$y_pcas + $pcas_w / 2 + 2.0}]
-    foreach net {VSS PX11 PX12 PX21 PX22 PCB NC SRC1 SRC2 PGB} {
+    foreach net {VSS PX11 PX12 PX21 PX22 PCB NC SRC1 SRC2 PGB PDB} {
         track B.$net $net $y
         set y [expr {$y + 0.8}]
     }
@@ -393,6 +398,19 @@ proc draw_bank {} {
         track_at A.VDD [column $ksnk $x 0]
         column_to $ksnk $x $y_ncas 1 -1 [track_y A.$net]
         track_at A.$net [column $ksnk $x 1]
+    }
+
+    # NC power-down clamps, in the middle gaps
+    # Gate and drain both go up to the G tracks, which the long gate leaves room for.
+    foreach {gap net} $ndowns {
+        set x [expr {$x0 + ($gap + 0.5) * $npitch + $offset}]
+        place $dnc $x $y_ncas
+        tie_ring $dnc $x $y_ncas -1 A.VSS
+        column_to_ring $dnc $x $y_ncas 0
+        gate_to $dnc $x $y_ncas 1 [track_y G.PDI]
+        track_at G.PDI $x
+        column_to $dnc $x $y_ncas 1 1 [track_y G.$net]
+        track_at G.$net [column $dnc $x 1]
     }
 
     # MNB at the right end of the main row
@@ -486,7 +504,24 @@ proc draw_bank {} {
     track_at B.VDD [column $mpb $x 0]
     column_to $mpb $x $y_pcas 1 1 [track_y B.PCB]
     track_at B.PCB [column $mpb $x 1]
-    set xp_last [expr {$x + $mpb_l / 2 + 1}]
+
+    # PCB power-down clamps, right of MPB
+    # The short gate leaves no room for a column beside its via, so the gate goes up to PDB, the
+    # drain down to its filtered gate, and the source reaches VDD through the ring.
+    set ring_mpb  [dict get $::devices($mpb) ring_x]
+    set ring_dpcb [dict get $::devices($dpcb) ring_x]
+    set x [expr {$x + $ring_mpb + 1.0 + $ring_dpcb}]
+    foreach net {PCB1 PCB2} {
+        place $dpcb $x $y_pcas
+        tie_ring $dpcb $x $y_pcas 1 B.VDD
+        column_to_ring $dpcb $x $y_pcas 0
+        gate_to $dpcb $x $y_pcas 1 [track_y B.PDB]
+        track_at B.PDB $x
+        column_to $dpcb $x $y_pcas 1 -1 [track_y G.$net]
+        track_at G.$net [column $dpcb $x 1]
+        set x [expr {$x + 2 * $ring_dpcb + 1.0}]
+    }
+    set xp_last [expr {$x - $ring_dpcb}]
 
     # One n-well over every PMOS device
     rect nwell [expr {$xp0 - 8}] [expr {$y_pcas - $pcas_w / 2 - 1.2}] \
@@ -596,7 +631,7 @@ proc draw_bank {} {
     }
 
     # Pins
-    foreach key {B.VDD A.VSS G.PDI T.PG G.PC T.PGB G.PCB G.NG G.NC
+    foreach key {B.VDD A.VSS G.PDI B.PDB T.PG G.PC T.PGB G.PCB G.NG G.NC
                  A.SNK1 A.SNK2 A.SNK3 A.SNK4 B.SRC1 B.SRC2} {
         pin $key
     }
