@@ -71,13 +71,14 @@ plots: build/.deps layout
 
 # --- Schematic runs for the datasheet and README ---------------------------------------------------
 # Every bench of signoff/trobi.toml at every corner on the schematic, three at a time, into
-# build/schematic/CORNER_BENCH.log and .csv, which doc/results_table.py and doc/datasheet_tables.py read
+# build/schematic/CORNER_BENCH.log and .csv, which doc/results_table.py and doc/datasheet_tables.py read.
+# A run that misses a typical-only row at another corner still leaves its values.
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/trobi.toml)
 schematic: build/.deps layout
 	@mkdir -p build/schematic
 	for c in tt ss_cold ff_hot ss_cold_rlow ff_hot_rhigh; do for b in $(BENCHES); do echo $$c $$b; done; done | \
 	  xargs -P 3 -n 2 sh -c 'signoff sim signoff/trobi.toml $$1 --corner $$0 --schematic \
-	    --out build/schematic/run_$$0_$$1 > build/schematic/$$0_$$1.log 2>&1 && \
+	    --out build/schematic/run_$$0_$$1 > build/schematic/$$0_$$1.log 2>&1; \
 	    cp build/schematic/run_$$0_$$1/spec/values.csv build/schematic/$$0_$$1.csv'
 
 # --- Records through the model ------------------------------------------------------------------

@@ -440,55 +440,55 @@ The table holds every finding in the order it was raised.
 3. Runs at the crossings
 ========================
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
-allow and the five corners do not hold: fast process at 125 C with the supply at 1.62 V, with the
-resistors low (``ff_hot``) and high (``ff_hot_rhigh``). Slow and cold at 1.62 V is the ``ss_cold``
-corner (resistors high) and ``ss_cold_rlow`` (resistors low), both in CI, and the resistors against
-the transistors are the two ``_rlow`` and ``_rhigh`` corners. The runs were made on the extracted
-core, start-up and bank. Every block kept working and every limit held, so no row was added for
-them. The table gives each run's figures; its command is
-``signoff sim signoff/trobi.toml BENCH --corner C --at vdd=1.62`` with the ``--at`` values named.
+Each block's shortest benches were run once outside CI at three crossings that the specification's
+ranges allow and the five corners do not hold: fast process at 125 C with the supply at 1.62 V, fast
+and cold (-40 C) at 1.98 V, and slow at 125 C and 1.98 V, all with the resistors of the named corner.
+The runs are schematic runs of the final netlists, ``signoff sim signoff/trobi.toml BENCH --corner C
+--schematic --samples 0`` with the ``--at`` values named. Every row held, so no row was added for
+them; the fast and cold case at 1.98 V, which overshot by 54 to 55 % before the start-up was
+rebuilt, now overshoots by 0.19 % on a 100 ns ramp. The table gives the worst figure of each bench
+over its cases (settle and flag in us, overshoot in %).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 34 26 26
+   :widths: 26 25 25 24
 
-   * - Block
-     - Bench and its ``--at`` values
-     - ff_hot at 1.62 V
-     - ff_hot_rhigh at 1.62 V
-   * - start-up
-     - dcstart
-     - settle 3.42 us, flag 3.83 us, lead 0.70 us
-     - settle 3.89 us, flag 4.66 us, lead 1.10 us
-   * - start-up, bank, flag
-     - startup, tramp=1e-7, tmax=1e-9
-     - settle 1.25 us, flag 1.78 us, lead 0.81 us, overshoot 0.18 %
-     - settle 1.37 us, flag 2.35 us, lead 1.29 us, overshoot 0.20 %
-   * - power-down, bank, flag
-     - pdrelease, tmax=1e-9, tpulse=0
-     - settle 1.38 us, flag 1.87 us, lead 0.80 us
-     - settle 1.58 us, flag 2.46 us, lead 1.27 us
-   * - power-down
-     - pd
-     - 40.2 nA from the supply, outputs at most 0.36 nA
-     - 40.2 nA, outputs at most 0.36 nA
-   * - core
-     - loop
-     - phase margin 69.2 deg
-     - phase margin 71.3 deg
-   * - core, bank
-     - sat
-     - least saturation margin 59.9 mV, mirror error at most 0.28 %
-     - 59.3 mV, at most 0.36 %
-   * - flag
-     - flagmargin (nominal sample)
-     - low 20.0 %, high 17.0 %, headroom 19.3 %
-     - low 22.6 %, high 15.2 %, headroom 19.9 %
-   * - all
-     - brownout, tdown=2e-5, vlow=0
-     - settle 1.52 us, lead 0.80 us
-     - settle 1.81 us, lead 1.26 us
+   * - Bench and its ``--at`` values
+     - ff_hot at vdd=1.62
+     - ff_hot at temp=-40 (1.98 V)
+     - ss_cold at temp=125, vdd=1.98
+   * - startup, tramp=1e-7, tmax=1e-9
+     - settle 1.29, flag 1.82, lead 0.81, overshoot 0.14
+     - settle 0.78, flag 1.47, lead 0.85, overshoot 0.19
+     - settle 1.33, flag 2.43, lead 1.39, overshoot 0.14
+   * - pdrelease, tpulse=0, 2n, 5n, 10n, 20n
+     - settle 1.51, flag 2.06, lead 0.80, overshoot 1.5
+     - settle 0.79, flag 1.52, lead 0.85, overshoot 14.0
+     - settle 1.48, flag 2.61, lead 1.39, overshoot 2.4
+   * - dcstart
+     - settle 1.26, flag 1.72, lead 0.72
+     - settle 0.69, flag 1.36, lead 0.80
+     - settle 1.27, flag 2.35, lead 1.34
+   * - brownout, tdown=2e-5, vlow=0, 0.7, 0.8
+     - settle 1.26, flag 1.79, lead 0.19
+     - settle 0.75, flag 1.37, lead 0.62
+     - settle 1.27, flag 2.32, lead 0.63
+   * - forced, every NX, PC, PG state
+     - settle 2.30, flag 2.73, lead 0.62
+     - settle 1.75, flag 2.35, lead 0.59
+     - settle 2.51, flag 3.55, lead 1.05
+   * - deadflag
+     - BGOOD 0.000 % of VDD, outputs 12 nA
+     - BGOOD 0.000 %, outputs 6 pA
+     - BGOOD 0.000 %, outputs 0.7 nA
+   * - sleep, SNK1 and SRC1, both switches
+     - others 1.37 %
+     - others 0.81 %
+     - others 1.92 %
+   * - pd
+     - 41.2 nA from the supply
+     - 4.9 nA
+     - 6.4 nA
 
 4. Saturation margins and mirror errors
 =======================================
@@ -602,6 +602,10 @@ is a deliberate test bug.
        ip/trobi_nets.spice (tests/faults/start_sense_on_pc.patch); no block changes, and the model's
        block runs wire the blocks themselves, so only the whole circuit sees it
      - model_agreement (signoff/trobi.toml)
+   * - no_dead_detector
+     - MZA, through which the flag block's dead-core detector holds CA low, removed from
+       ip/trobi_bgood.spice (tests/faults/no_dead_detector.patch); the flag block is not drawn
+     - dead_bgood (signoff/trobi.toml)
    * - logic
      - none: the IP has no synthesised logic (its power-down buffer and flag gates are transistor
        circuits inside the analog blocks), so there is nothing to plant in

@@ -31,10 +31,10 @@ def rows(config):
 
 
 def margin(row, value):
-    """Distance of a value inside its nearest bound (negative outside)."""
+    """Distance of a value inside its nearest bound (negative outside); 0 for a row with no bound."""
     sides = [value - row["min"]] if "min" in row else []
     sides += [row["max"] - value] if "max" in row else []
-    return min(sides)
+    return min(sides, default=0.0)
 
 
 def schematic(folder, spec, corners):

@@ -17,15 +17,15 @@ referenced to R1.
 
 ```
  PD ──►┌──────────┐ PDI, PDB
-       │ trobi_pd │ input buffer; clamps every rail to its off level
+       │ trobi_pd │ input buffer, pulse stretcher; clamps every rail to its off level
        └──────────┘
  ┌───────────────┐ NX,PC  ┌─────────────────────────┐  PG,PC  ┌──────────────────────────┐
  │ trobi_startup ├───────►│ trobi_core              ├────────►│ trobi_bank               │──► SNK1..4
- │ SU: stack     │◄───────┤ MN1 (VGS ref), R1,      │         │ feed ─► NG/NC diode ─►   │
- │ gated by NX,  │   NY   │ MN2 follower, PMOS      │         │ sinks; NMOS feed ─►      │──► SRC1..2
- │ cut by MS3 on │        │ mirror PG + cascode PC  │         │ PGB/PCB diode ─► sources │
- │ NY; kicks NG, │        └───────────┬─────────────┘         └────────────┬─────────────┘
- │ PCB           ├─SU──┐              │ NY                     PGB, PCB    │
+ │ SU while MN1's│◄───────┤ MN1 (VGS ref), R1,      │         │ feed ─► NG/NC diode ─►   │
+ │ copy MS3 on NY│   NY   │ MN2 follower, PMOS      │         │ sinks; NMOS feed ─►      │──► SRC1..2
+ │ loses to a    │        │ mirror PG + cascode PC  │         │ PGB/PCB diode ─► sources │
+ │ pull-up; kicks│        └───────────┬─────────────┘         └────────────┬─────────────┘
+ │ NG, PCB       ├─SU──┐              │ NY                     PGB, PCB    │
  └───────────────┘     ▼              ▼                                    ▼
                ┌────────────────────────────────────────────────────────────────┐
                │ trobi_bgood: window comparator (MN1 replica against bank       │──► BGOOD
@@ -62,11 +62,11 @@ signoff/trobi.limits.toml.
 
 Figures are untrimmed. Min and max are over the five corners and over every supply and temperature
 at which a row is judged; typ is the tt corner at 1.8 V and 27 C. The columns before the limit come
-from one CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit bd1ca59 with ../shared beside it (2026-12-25), whose `signoff run signoff/trobi.toml` ended SIGNOFF PASS, in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
+from the CI run of commit cfa45d6 (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26), in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
 layouts (capacitance only) and trobi_pd and trobi_bgood from their netlists with estimated wire
 loads. The last column is the same row on the schematic of every block, from
-`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner, run on commit 01db363,
-whose netlists and benches the later commits change only in their comments and column layout.
+`make schematic` (`signoff sim signoff/trobi.toml BENCH --corner C --schematic` for every bench and
+corner), run on commits 72b46b9 and cfa45d6, whose netlists and benches are the same.
 
 ### 4.1 Output current
 
@@ -74,10 +74,10 @@ The output current and its dependence on supply and temperature are listed below
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Output current, each output | tt, 27 C, 1.8 V | 9.945 | 9.947 | 9.948 | uA | >= 8.5 <= 11.5 | 9.945 to 9.948 |
-| Output current, each output | five corners, -40 to 125 C, 1.62 to 1.98 V | 6.894 | 9.947 | 13.65 | uA | >= 5 <= 17 | 6.895 to 13.65 |
-| Output change with supply | 1.62 to 1.98 V, each corner | 0.07015 | 0.07621 | 0.2256 | % | <= 3 | 0.06998 to 0.2236 |
-| Output span, -40 to 125 C, of the 27 C value | tt, 1.8 V | 23.44 | 23.45 | 23.45 | % | <= 40 | 23.44 to 23.45 |
+| Output current, each output | tt, 27 C, 1.8 V | 9.945 | 9.946 | 9.947 | uA | >= 8.5 <= 11.5 | 9.945 to 9.947 |
+| Output current, each output | five corners, -40 to 125 C, 1.62 to 1.98 V | 6.893 | 9.946 | 13.65 | uA | >= 5 <= 17 | 6.892 to 13.65 |
+| Output change with supply | 1.62 to 1.98 V, each corner | 0.06894 | 0.0999 | 0.2536 | % | <= 3 | 0.06899 to 0.2511 |
+| Output span, -40 to 125 C, of the 27 C value | tt, 1.8 V | 23.46 | 23.47 | 23.48 | % | <= 40 | 23.46 to 23.48 |
 | Mirror error behind each diode-side cascode | 1.62, 1.8, 1.98 V | 0.001525 | 0.02797 | 0.5033 | % | <= 1 | 0.001464 to 0.4991 |
 | Least VDS - VDS,sat of the mains and output cascodes | 1.62, 1.8, 1.98 V | 51.68 | 367.1 | 1510 | mV | >= 50 | 52 to 1509 |
 
@@ -88,21 +88,21 @@ at tt (mismatch bench). The model's figures for matching are in section 5.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Ratio sigma SNK1/SNK2 | tt, 40 fixed seeds | 0.1932 | 0.1932 | 0.1932 | % | <= 1 | 0.2415 to 0.2415 |
-| Ratio sigma SNK1/SNK3 | tt, 40 fixed seeds | 0.194 | 0.194 | 0.194 | % | <= 1 | 0.229 to 0.229 |
-| Ratio sigma SNK1/SNK4 | tt, 40 fixed seeds | 0.1991 | 0.1991 | 0.1991 | % | <= 1 | 0.2173 to 0.2173 |
-| Ratio sigma SNK1/SRC1 | tt, 40 fixed seeds | 0.2915 | 0.2915 | 0.2915 | % | <= 1 | 0.3251 to 0.3251 |
-| Ratio sigma SNK1/SRC2 | tt, 40 fixed seeds | 0.3226 | 0.3226 | 0.3226 | % | <= 1 | 0.2649 to 0.2649 |
-| Ratio sigma SNK2/SNK3 | tt, 40 fixed seeds | 0.2284 | 0.2284 | 0.2284 | % | <= 1 | 0.2448 to 0.2448 |
-| Ratio sigma SNK2/SNK4 | tt, 40 fixed seeds | 0.2315 | 0.2315 | 0.2315 | % | <= 1 | 0.2341 to 0.2341 |
-| Ratio sigma SNK2/SRC1 | tt, 40 fixed seeds | 0.3396 | 0.3396 | 0.3396 | % | <= 1 | 0.3134 to 0.3134 |
-| Ratio sigma SNK2/SRC2 | tt, 40 fixed seeds | 0.3566 | 0.3566 | 0.3566 | % | <= 1 | 0.3432 to 0.3432 |
-| Ratio sigma SNK3/SNK4 | tt, 40 fixed seeds | 0.2202 | 0.2202 | 0.2202 | % | <= 1 | 0.2446 to 0.2446 |
-| Ratio sigma SNK3/SRC1 | tt, 40 fixed seeds | 0.2944 | 0.2944 | 0.2944 | % | <= 1 | 0.3641 to 0.3641 |
-| Ratio sigma SNK3/SRC2 | tt, 40 fixed seeds | 0.337 | 0.337 | 0.337 | % | <= 1 | 0.3239 to 0.3239 |
-| Ratio sigma SNK4/SRC1 | tt, 40 fixed seeds | 0.3407 | 0.3407 | 0.3407 | % | <= 1 | 0.3288 to 0.3288 |
-| Ratio sigma SNK4/SRC2 | tt, 40 fixed seeds | 0.3339 | 0.3339 | 0.3339 | % | <= 1 | 0.3208 to 0.3208 |
-| Ratio sigma SRC1/SRC2 | tt, 40 fixed seeds | 0.2811 | 0.2811 | 0.2811 | % | <= 1 | 0.3075 to 0.3075 |
+| Ratio sigma SNK1/SNK2 | tt, 40 fixed seeds | 0.2774 | 0.2774 | 0.2774 | % | <= 1 | 0.2475 to 0.2475 |
+| Ratio sigma SNK1/SNK3 | tt, 40 fixed seeds | 0.2193 | 0.2193 | 0.2193 | % | <= 1 | 0.2271 to 0.2271 |
+| Ratio sigma SNK1/SNK4 | tt, 40 fixed seeds | 0.2133 | 0.2133 | 0.2133 | % | <= 1 | 0.2584 to 0.2584 |
+| Ratio sigma SNK1/SRC1 | tt, 40 fixed seeds | 0.2795 | 0.2795 | 0.2795 | % | <= 1 | 0.2974 to 0.2974 |
+| Ratio sigma SNK1/SRC2 | tt, 40 fixed seeds | 0.3474 | 0.3474 | 0.3474 | % | <= 1 | 0.3388 to 0.3388 |
+| Ratio sigma SNK2/SNK3 | tt, 40 fixed seeds | 0.2077 | 0.2077 | 0.2077 | % | <= 1 | 0.2376 to 0.2376 |
+| Ratio sigma SNK2/SNK4 | tt, 40 fixed seeds | 0.2531 | 0.2531 | 0.2531 | % | <= 1 | 0.236 to 0.236 |
+| Ratio sigma SNK2/SRC1 | tt, 40 fixed seeds | 0.2716 | 0.2716 | 0.2716 | % | <= 1 | 0.3615 to 0.3615 |
+| Ratio sigma SNK2/SRC2 | tt, 40 fixed seeds | 0.3168 | 0.3168 | 0.3168 | % | <= 1 | 0.3696 to 0.3696 |
+| Ratio sigma SNK3/SNK4 | tt, 40 fixed seeds | 0.2108 | 0.2108 | 0.2108 | % | <= 1 | 0.2092 to 0.2092 |
+| Ratio sigma SNK3/SRC1 | tt, 40 fixed seeds | 0.2377 | 0.2377 | 0.2377 | % | <= 1 | 0.3319 to 0.3319 |
+| Ratio sigma SNK3/SRC2 | tt, 40 fixed seeds | 0.3081 | 0.3081 | 0.3081 | % | <= 1 | 0.305 to 0.305 |
+| Ratio sigma SNK4/SRC1 | tt, 40 fixed seeds | 0.2703 | 0.2703 | 0.2703 | % | <= 1 | 0.3378 to 0.3378 |
+| Ratio sigma SNK4/SRC2 | tt, 40 fixed seeds | 0.3047 | 0.3047 | 0.3047 | % | <= 1 | 0.335 to 0.335 |
+| Ratio sigma SRC1/SRC2 | tt, 40 fixed seeds | 0.2629 | 0.2629 | 0.2629 | % | <= 1 | 0.2843 to 0.2843 |
 
 ### 4.3 Supply current
 
@@ -111,10 +111,10 @@ settled operating point.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Quiescent current less the delivered outputs | tt | 59.6 | 59.6 | 59.6 | uA | <= 80 | 59.59 to 59.59 |
-| Supply current in power-down | ff_hot, 125 C | 41.43 |  | 41.43 | nA | <= 200 | 42.96 to 42.96 |
-| Output current in power-down | five corners | 0.002731 | 0.003744 | 0.3694 | nA | <= 10 | 0.002731 to 0.3694 |
-| Start-up branch current while running | five corners, grid | 0.01125 | 3.559 | 28.58 | nA | <= 100 | 0.01126 to 28.56 |
+| Quiescent current less the delivered outputs | tt | 59.7 | 59.7 | 59.7 | uA | <= 80 | 59.7 to 59.7 |
+| Supply current in power-down | ff_hot, 125 C | 42.54 |  | 42.54 | nA | <= 200 | 42.47 to 42.47 |
+| Output current in power-down | five corners | 0.004288 | 0.006293 | 0.4584 | nA | <= 10 | 0.004061 to 0.4584 |
+| Start-up branch current while running | five corners, grid | 25.02 | 44.54 | 78.25 | nA | <= 100 | 25.02 to 78.25 |
 
 ### 4.4 Start-up, power-down release and flag timing
 
@@ -124,27 +124,68 @@ BGOOD (positive when BGOOD rises later).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Outputs within 1 % after the supply is final | 100 ns ramp | 0.8434 | 0.8434 | 1.082 | us | <= 2 | 0.8139 to 1.064 |
-| BGOOD up after the supply is final | 100 ns ramp | 1.617 | 1.773 | 2.192 | us | <= 3 | 1.567 to 2.181 |
-| BGOOD after every output is within 5 % | 100 ns ramp | 0.8537 | 1.112 | 1.379 | us | >= 0 | 0.8611 to 1.392 |
+| Outputs within 1 % after the supply is final | 100 ns ramp | 0.8787 | 1.008 | 1.392 | us | <= 2 | 0.8537 to 1.404 |
+| BGOOD up after the supply is final | 100 ns ramp | 1.61 | 1.887 | 2.381 | us | <= 3 | 1.59 to 2.398 |
+| BGOOD after every output is within 5 % | 100 ns ramp | 0.8295 | 1.09 | 1.354 | us | >= 0 | 0.8371 to 1.355 |
 | Outputs within 1 % after the supply is final | 10 us ramp | 0 | 0 | 0 | us | <= 2 | 0 to 0 |
-| BGOOD up after the supply is final | 10 us ramp | 0 | 0 | 0.2411 | us | <= 3 | 0 to 0.07608 |
+| BGOOD up after the supply is final | 10 us ramp | 0 | 0 | 0.04497 | us | <= 3 | 0 to 0.02606 |
 | BGOOD up after the supply is final | 100 us ramp | 0 | 0 | 0 | us | <= 3 | 0 to 0 |
-| BGOOD after every output is within 5 % | 100 us ramp | 4.851 | 8.309 | 8.309 | us | >= 0 | 4.873 to 8.302 |
-| Outputs within 1 % after PD release | release | 0.9902 | 0.9902 | 1.361 | us | <= 2 | 0.9578 to 1.352 |
-| BGOOD up after PD release | release | 1.758 | 1.862 | 2.386 | us | <= 3 | 1.71 to 2.314 |
-| BGOOD after every output is within 5 % | release | 0.8238 | 1.095 | 1.352 | us | >= 0 | 0.8272 to 1.353 |
-| Outputs within 1 %, core off at DC | supply present | 2.576 | 3.001 | 4.863 | us | <= 8 | 2.282 to 4.092 |
-| BGOOD up, core off at DC | supply present | 2.976 | 3.772 | 5.937 | us | <= 10 | 2.716 to 5.184 |
-| Outputs within 1 %, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 0.8656 |  | 1.074 | us | <= 2 | 0.9906 to 1.067 |
-| BGOOD up, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 1.561 |  | 2.315 | us | <= 3 | 2.094 to 2.272 |
-| Highest output above its final | 100 ns, 10 us, 100 us ramps | 0.03614 | 0.5495 | 8.716 | % | <= 50 | 0.02456 to 19.36 |
-| Highest output above its final | release and PD pulses | 0 | 0.0351 | 24.2 | % | <= 50 | 0 to 27.73 |
-| Outputs within 1 % after a supply collapse | 2 or 20 us to 0 V | 1.007 | 1.292 | 1.646 | us | <= 2 | 1.026 to 1.635 |
-| Outputs within 1 % after a dip | 10 us to 1.0 V | 0.2883 | 0.5054 | 0.5838 | us | <= 2 | 0.3946 to 0.5735 |
-| Phase margin of the core loop | five corners | 65.35 | 68.15 | 71.32 | deg | >= 45 | 64.41 to 70.86 |
+| BGOOD after every output is within 5 % | 100 us ramp | 1.54 | 6.968 | 6.968 | us | >= 0 | 1.559 to 6.966 |
+| Outputs within 1 % after PD release | release | 1.044 | 1.044 | 1.489 | us | <= 2 | 1.027 to 1.595 |
+| BGOOD up after PD release | release | 1.797 | 2.01 | 2.546 | us | <= 3 | 1.77 to 2.609 |
+| BGOOD after every output is within 5 % | release | 0.8548 | 1.131 | 1.371 | us | >= 0 | 0.8482 to 1.365 |
+| Outputs within 1 %, core off at DC | supply present | 0.8618 | 0.8658 | 1.28 | us | <= 8 | 0.8406 to 1.381 |
+| BGOOD up, core off at DC | supply present | 1.558 | 1.763 | 2.201 | us | <= 10 | 1.53 to 2.247 |
+| Outputs within 1 %, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 0.8638 |  | 1.421 | us | <= 2 | 0.8319 to 1.435 |
+| BGOOD up, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 1.557 |  | 2.467 | us | <= 3 | 1.526 to 2.534 |
+| Highest output above its final | 100 ns, 10 us, 100 us ramps | 0.03807 | 0.1625 | 2.311 | % | <= 50 | 0.02261 to 1.989 |
+| Highest output above its final | release and PD pulses | 0.1246 | 2.098 | 2.614 | % | <= 50 | 0.1252 to 0.1661 |
+| Outputs within 1 % after a supply collapse | 2 or 20 us to 0 V | 0.9127 | 0.9867 | 1.319 | us | <= 2 | 0.8142 to 1.34 |
+| Outputs within 1 % after a dip | 10 us to 1.0 V | 0.3168 | 0.5217 | 0.575 | us | <= 2 | 0.523 to 0.6832 |
+| Phase margin of the core loop | five corners | 66.87 | 69.4 | 72.21 | deg | >= 45 | 66.68 to 72.23 |
 
-### 4.5 Bias-good flag
+### 4.5 Every starting state
+
+The outputs come back within the release limits from every state that the supply, the PD pin or a
+forced core node can leave. The pulses of 2 ns that the input buffer filters at the slow corners
+leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
+|---|---|---|---|---|---|---|---|
+| Outputs within 1 % from a forced core state | NX, PC, PG at VSS or VDD | 0.5716 | 2 | 3.994 | us | <= 8 | 0.595 to 2.73 |
+| BGOOD up from a forced core state | NX, PC, PG at VSS or VDD | 1.141 | 2.848 | 5.018 | us | <= 10 | 1.135 to 3.631 |
+| BGOOD after every output is within 5 % | forced core states | 0.6111 | 1.019 | 1.397 | us | >= 0 | 0.6179 to 1.354 |
+| Outputs within 1 % after a 20 us dip | to 0.6 to 1.2 V | 0.2031 | 0.6715 | 1.062 | us | <= 2 | 0.1206 to 1.113 |
+| BGOOD up after a 20 us dip | to 0.6 to 1.2 V | 0.4805 | 1.17 | 1.683 | us | <= 3 | 0.4845 to 1.718 |
+| BGOOD after every output is within 5 % | 20 us dips | 0.1982 | 0.7874 | 1.071 | us | >= 0 | 0.1321 to 1.072 |
+| Highest output above its final | 20 us dips | 0 | 0.1359 | 11.48 | % | <= 50 | 0 to 6.205 |
+| Outputs within 1 % after a PD pulse | 2 to 50 ns | 0 | 0.9847 | 1.401 | us | <= 2 | 0 to 1.518 |
+| BGOOD up after a PD pulse | 2 to 50 ns | 0 | 1.917 | 2.454 | us | <= 3 | 0 to 2.518 |
+| BGOOD after every output is within 5 % | PD pulses of 2 to 50 ns | 0.8229 | 1.099 | 4.271 | us | >= 0 | 0.8163 to 4.293 |
+| Highest output above its final | PD pulses of 2 to 50 ns | 0.005976 | 1.777 | 16.5 | % | <= 50 | 0.0003848 to 3.942 |
+| BGOOD with the core at zero current, share of VDD | SU held low | 1.34e-07 | 1.848e-07 | 1.87e-06 | % | <= 10 | 1.34e-07 to 1.87e-06 |
+
+### 4.6 Consumers and supply
+
+A consumer may let go of its pin while the others run. Compliance is the voltage each output needs
+across it (pin to VSS for a sink, VDD to pin for a source) to stay within 1 % of its current at its
+consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone, with the
+consumers' supply quiet. It falls with frequency: at 10 MHz a source of the drawn bank follows the
+supply's relative change almost one for one at ff_hot_rhigh, and a consumer that needs a quiet bias
+there must filter it. The sleep row of the drawn bank is the open finding S4-8 of
+doc/design_review.rst: a pin switched back couples into its neighbour's track for about 3 ns.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
+|---|---|---|---|---|---|---|---|
+| Change of the other outputs while one consumer sleeps | SNK1 or SRC1, 1 us, path or supply switched | 0.2032 | 1.236 | 104.3 | % | <= 2 | 0.002447 to 1.544 |
+| Voltage across an output for 1 % of its current | pin to its far rail | 0.4896 | 0.5775 | 0.6957 | V | <= 0.75 | 0.4896 to 0.6952 |
+| Output resistance at the consumer's voltage | each output | 56.81 | 265 | 444.6 | MOhm |  | 56.81 to 444.6 |
+| Supply rejection, (dI/I)/(dV/V) | 1 kHz | -50.39 | -50.39 | -34.73 | dB |  | -50.41 to -34.81 |
+| Supply rejection, (dI/I)/(dV/V) | 1 MHz | -19.32 | -18.56 | -13.29 | dB |  | -23.49 to -17.71 |
+| Supply rejection, (dI/I)/(dV/V) | 10 MHz | -18.96 | -18.01 | -2.659 | dB |  | -22.11 to -10.31 |
+| Mirror ratio error with the drawn sa and sb | each mirror, per unit | 0 | 0 | 0 | % | >= -1 <= 1 | 0 to 0 |
+
+### 4.7 Bias-good flag
 
 The flag levels and the margins of its comparators are listed below. A margin is the mean less
 3 sigma of 40 fixed-seed samples, as a share of current.
@@ -153,9 +194,9 @@ The flag levels and the margins of its comparators are listed below. A margin is
 |---|---|---|---|---|---|---|---|
 | BGOOD while running, share of VDD | five corners | 100 | 100 | 100 | % | >= 90 | 100 to 100 |
 | BGOOD in power-down, share of VDD | five corners | 1.34e-07 | 1.848e-07 | 1.847e-06 | % | <= 10 | 1.34e-07 to 1.847e-06 |
-| Window low side margin, mean less 3 sigma | 40 samples | 6.695 | 10.26 | 13.92 | % | >= 0 | 9.216 to 16.12 |
-| Window high side margin, mean less 3 sigma | 40 samples | 8.16 | 9.572 | 10.57 | % | >= 0 | 8.163 to 10.58 |
-| Headroom comparison margin, mean less 3 sigma | 40 samples | 11.86 | 15.39 | 15.66 | % | >= 0 | 11.37 to 15 |
+| Window low side margin, mean less 3 sigma | 40 samples | 8.471 | 11.89 | 15.21 | % | >= 0 | 7.976 to 14.53 |
+| Window high side margin, mean less 3 sigma | 40 samples | 8.977 | 10.21 | 11.19 | % | >= 0 | 8.81 to 11.22 |
+| Headroom comparison margin, mean less 3 sigma | 40 samples | 10.04 | 13.51 | 13.91 | % | >= 0 | 9.293 to 13.24 |
 
 ## 5. Model figures
 
@@ -166,15 +207,15 @@ whole circuit at the same corner by the command bench `model` (model/bench.py). 
 current is the locked row model_agreement (at most 3 %). Start-up and flag times are the model's
 first-order predictions beside the whole circuit's figures from the same run, which is the start-up
 bench's deck at a 100 ns ramp. The noise figures are from .noise (ngspice has no periodic noise
-analysis and its devices are silent in transient). The table is from one CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit bd1ca59 with ../shared beside it (2026-12-25), whose `signoff run signoff/trobi.toml` ended SIGNOFF PASS.
+analysis and its devices are silent in transient). The table is from the CI run of commit cfa45d6 (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26).
 
 | Corner | Model error, worst output (%) | Settling, model / circuit (us) | BGOOD, model / circuit (us) | k*R1*Ct (us) | TC (ppm/K) | Line (%/V) | Ratio sigma, model (%) | Noise at 1 kHz (pA/rtHz) | R1's share (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.06837 | 1.003 / 0.8434 | 1.336 / 1.773 | 0.6822 | -1428 | 0.03487 | 0.3943 | 9.402 | 0.4382 |
-| ss_cold | 0.04352 | 0.8492 / 0.9804 | 1.438 / 2.172 | 0.8833 | -1257 | 0.06037 | 0.485 | 10.3 | 0.2426 |
-| ff_hot | 0.04069 | 1.221 / 1.082 | 1.299 / 1.685 | 0.5042 | -1685 | 0.1217 | 0.3226 | 8.576 | 0.8438 |
-| ss_cold_rlow | 0.0216 | 0.7129 / 0.8865 | 1.001 / 1.617 | 0.5356 | -1126 | 0.1735 | 0.427 | 12.62 | 0.2188 |
-| ff_hot_rhigh | 0.06975 | 1.489 / 1.05 | 1.795 / 2.192 | 0.8251 | -1828 | 0.1264 | 0.369 | 6.938 | 0.9446 |
+| tt | 0.06193 | 0.9927 / 1.008 | 1.329 / 1.887 | 0.6822 | -1428 | 0.03487 | 0.3943 | 9.402 | 0.4382 |
+| ss_cold | 0.04172 | 0.8414 / 0.9955 | 1.432 / 2.189 | 0.8833 | -1257 | 0.06037 | 0.485 | 10.3 | 0.2426 |
+| ff_hot | 0.06003 | 1.205 / 1.239 | 1.288 / 1.786 | 0.5041 | -1685 | 0.1217 | 0.3226 | 8.576 | 0.8438 |
+| ss_cold_rlow | 0.0214 | 0.7058 / 0.8787 | 0.9963 / 1.61 | 0.5356 | -1126 | 0.1735 | 0.427 | 12.62 | 0.2188 |
+| ff_hot_rhigh | 0.01599 | 1.47 / 1.392 | 1.782 / 2.381 | 0.825 | -1828 | 0.1264 | 0.369 | 6.938 | 0.9445 |
 
 The start-up prediction is t_inject + ln(100) (tau_loop + tau_bank): the injector's charge into NX
 up to V_NX - VGS1, then the core loop's unity-gain frequency and the bank's bandwidth, both from AC
@@ -191,36 +232,46 @@ commands):
 - The output noise spectrum from 1 Hz to 10 MHz at tt (doc/records/noise_tt.md).
 - The ratio yield over 10,000 model draws at each corner (doc/records/ratio_yield.md).
 
-## 6. Consumer compliance
+## 6. Consumers
 
 The benches load every output with the consumer that the IP is sized for. A sink drives the input
 mirror of a consumer, a pfet_01v8_lvt diode W=40 L=1 on the island's supply. A source drives an
 nfet_01v8 diode W=4 L=1 to VSS. With these loads, the least margin of any output's two stacked
 devices above VDS,sat(main) + VDS,sat(cascode) is 0.509 V, at ff_hot, 1.62 V (sat bench at 1.62, 1.8 and
-1.98 V at every corner, in the CI run of section 4). A consumer whose input sits further from the rail than these diodes must
-keep that margin. Every output is a high-impedance current: a consumer must never pull a sink below
-its compliance or a source above it, and no output may be left open while its value matters.
+1.98 V at every corner, in the CI run of section 4). A sink holds its current within 1 % down to
+0.75 V at its pin and a source up to VDD - 0.75 V (compliance row of section 4.6).
+
+A pin may be left open: a clamp on each pin holds its stack in saturation (a sink's pin stops near
+0.4 V, a source's just below its cascodes' source), and each output's cascodes have a gate of their
+own behind 200 kOhm, so that a consumer switched off and back moves the other outputs by less than
+2 % (sleep_others, section 4.6).
 
 ## 7. Power-down and start-up sequences
 
-**Start-up.** While the supply rises, SU follows it through a small capacitor. SU turns on the
-injector MS1, which lifts the core's node NX, and kicks the bank's rails NG and PCB. A weak keeper
-holds SU high until the core's VGS1 is up, when MS3 pulls SU low and the injection ends. BGOOD stays low
-while SU is high. Once the window comparator sees the core's two branches in their running ratio, the
+**Start-up.** The start-up senses the core's current alone. MS3, a tenth of MN1 on NY, pulls the
+detector node D against twelve long PMOS with their gates on VSS, so that D is high while MN1 carries
+less than about 0.3 to 0.8 uA. D also follows the supply through a small capacitor and is set high in
+power-down. While D is high, SU turns on the injector MS1, which lifts the core's node NX, pulls the
+cascode gate PC down, and kicks the bank's rails: NG to a replica of its running level, and PCB.
+BGOOD stays low while SU is high, and the flag block's own copy of the detector holds its window
+closed while MN1's current is short. Once the window comparator sees the core's two branches in their running ratio, the
 timer charges Ct and BGOOD rises about k*R1*Ct later. The start-up rows hold for ramps of 100 ns
 (at time steps of 1 and 0.1 ns), 10 us and 100 us, and from the core's off state at DC.
 
 **Power-down.** With PD high, the input buffer turns every block off: the mirror gates and cascode
 gates are clamped to VDD, NX, NY and the sink rail to VSS, and the inner nodes of the source units
-are pulled to VSS. BGOOD is driven low. The start-up's storage node is precharged to VDD, so that on release it
-lifts SU by charge sharing and restarts the core at once.
+are pulled to VSS. BGOOD is driven low. The buffer stretches any pulse that passes its input to a
+power-down of at least 23 to 40 ns, through a Schmitt trigger, so that a pulse either leaves the
+outputs alone or ends in a whole restart. The detector node D is set high, so that the release
+restarts the core.
 
 **Release.** When PD falls, the clamps let go, SU is lifted and the core starts as from a supply
-ramp. A PD pulse of 0.1, 1 or 10 us from the running state is followed by a full restart; the
-pdpulse rows cover it.
+ramp. A PD pulse of 2 ns to 10 us from the running state is followed by a full restart, or by
+nothing where the input buffer filters it; the pdpulse and pdglitch rows cover it.
 
-**Supply collapse.** After a collapse to 0 V for 2 or 20 us, or a 10 us dip to 1.0 V, the outputs
-recover and BGOOD falls and rises again no earlier than the outputs are within 5 % (brownout rows).
+**Supply collapse.** After a collapse to 0 V for 2 or 20 us, or a 20 us dip to any level from 0.6 to
+1.2 V, the outputs recover and BGOOD rises again no earlier than the outputs are within 5 % (brownout
+and dip rows).
 
 ## 8. Typical curves
 
@@ -244,15 +295,19 @@ noise record):
 ## 9. Layout
 
 Core, start-up and bank are drawn by layout/trobi.tcl from the kit's device generators (`make
-layout`). The mirror bank is common-centroid with end dummies, R1 sits between dummies, and the core
-mirror is interleaved ABBA. The flag and power-down blocks are not drawn. Sizes are the bounding
-boxes of the GDS cells.
+layout`). The mirror bank is common-centroid with end dummies, R1 and RNC sit between dummies, and
+the core mirror is interleaved ABBA. The bank's feed MPF and MPFC are drawn as four units each of
+the core's MP1 and MP1C. Every guard ring is wired to its rail: layout/latchup.py, run by `make
+layout`, finds no diffusion farther than 3.07 um (core), 1.63 um (start-up) and 7.38 um (bank) from
+a wired tap of its kind, against 15 um. With each mirror main's drawn sa and sb on the devices, every
+mirror ratio is within 0.001 % of its schematic value at the five corners (mirror_stress row, stress
+bench). The flag and power-down blocks are not drawn. Sizes are the bounding boxes of the GDS cells.
 
 | Cell | Width (um) | Height (um) | Area (um^2) |
 |---|---|---|---|
-| trobi_core | 62.5 | 78.5 | 4911 |
-| trobi_startup | 63.3 | 48.6 | 3073 |
-| trobi_bank | 294.8 | 114.6 | 33772 |
+| trobi_core | 62.5 | 82.3 | 5145 |
+| trobi_startup | 62.3 | 50.6 | 3155 |
+| trobi_bank | 304.5 | 144.8 | 44076 |
 
 | trobi_core | trobi_startup | trobi_bank |
 |---|---|---|

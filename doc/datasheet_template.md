@@ -65,8 +65,8 @@ at which a row is judged; typ is the tt corner at 1.8 V and 27 C. The columns be
 from @run@, in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
 layouts (capacitance only) and trobi_pd and trobi_bgood from their netlists with estimated wire
 loads. The last column is the same row on the schematic of every block, from
-`signoff sim signoff/trobi.toml BENCH --corner C --schematic` at each corner, run on commit 01db363,
-whose netlists and benches the later commits change only in their comments and column layout.
+`make schematic` (`signoff sim signoff/trobi.toml BENCH --corner C --schematic` for every bench and
+corner), run on commits 72b46b9 and cfa45d6, whose netlists and benches are the same.
 
 ### 4.1 Output current
 
@@ -108,7 +108,11 @@ leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
 
 A consumer may let go of its pin while the others run. Compliance is the voltage each output needs
 across it (pin to VSS for a sink, VDD to pin for a source) to stay within 1 % of its current at its
-consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone.
+consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone, with the
+consumers' supply quiet. It falls with frequency: at 10 MHz a source of the drawn bank follows the
+supply's relative change almost one for one at ff_hot_rhigh, and a consumer that needs a quiet bias
+there must filter it. The sleep row of the drawn bank is the open finding S4-8 of
+doc/design_review.rst: a pin switched back couples into its neighbour's track for about 3 ns.
 
 @consumers@
 
@@ -210,15 +214,19 @@ noise record):
 ## 9. Layout
 
 Core, start-up and bank are drawn by layout/trobi.tcl from the kit's device generators (`make
-layout`). The mirror bank is common-centroid with end dummies, R1 sits between dummies, and the core
-mirror is interleaved ABBA. The flag and power-down blocks are not drawn. Sizes are the bounding
-boxes of the GDS cells.
+layout`). The mirror bank is common-centroid with end dummies, R1 and RNC sit between dummies, and
+the core mirror is interleaved ABBA. The bank's feed MPF and MPFC are drawn as four units each of
+the core's MP1 and MP1C. Every guard ring is wired to its rail: layout/latchup.py, run by `make
+layout`, finds no diffusion farther than 3.07 um (core), 1.63 um (start-up) and 7.38 um (bank) from
+a wired tap of its kind, against 15 um. With each mirror main's drawn sa and sb on the devices, every
+mirror ratio is within 0.001 % of its schematic value at the five corners (mirror_stress row, stress
+bench). The flag and power-down blocks are not drawn. Sizes are the bounding boxes of the GDS cells.
 
 | Cell | Width (um) | Height (um) | Area (um^2) |
 |---|---|---|---|
-| trobi_core | 62.5 | 78.5 | 4911 |
-| trobi_startup | 63.3 | 48.6 | 3073 |
-| trobi_bank | 294.8 | 114.6 | 33772 |
+| trobi_core | 62.5 | 82.3 | 5145 |
+| trobi_startup | 62.3 | 50.6 | 3155 |
+| trobi_bank | 304.5 | 144.8 | 44076 |
 
 | trobi_core | trobi_startup | trobi_bank |
 |---|---|---|
