@@ -16,7 +16,7 @@ build/.deps: requirements.txt
 	@touch $@
 
 # --- Function run -------------------------------------------------------------------------------
-run: build/.deps
+run: build/.deps layout
 	signoff sim signoff/trobi.toml function --corner tt
 	$(PYTHON) measure/plot_function.py build/function_tt.png
 
