@@ -15,7 +15,10 @@ DR-13), and a second looked at two cases in it again (R2-1, R2-2). The schematic
 as first built was then read device by device and run at more corners and sequences than CI runs
 (R3-1 to R3-8), and revision 2 of the plan was read against those findings (R4-1 to R4-4). The
 changes made since revision 2 were given, with the specification alone, to a reviewer with no part
-in them (R5-1, R5-2). Building the model of errors and noise raised R7-1 to R7-4. Each finding is
+in them (R5-1, R5-2). Building the model of errors and noise raised R7-1 to R7-4. The IP as built
+was then read and run at more states, sequences and loads than CI runs (R8-1 to R8-11), revision 3
+of the plan was read on its later stages (R9-1 to R9-8, of which R9-4 is built here), and the runs
+of the rebuilt start-up, power-down buffer and bank raised S4-1 to S4-8. Each finding is
 listed below with its failing case, its severity, the fix or the reason for none, and the test or
 run that covers it.
 
