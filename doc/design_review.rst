@@ -431,13 +431,14 @@ The table holds every finding in the order it was raised.
        on the same supply cannot read it there. Listed in the README's known limitations.
      - brownout bench at vlow = 0.5, 0.52, 0.55 (outside CI).
    * - S4-8
-     - On the extracted bank a consumer switched back onto its pin moves its neighbour: SNK2 dips to
-       30 nA for 2.7 ns when SNK1's consumer returns, through 14 fF between the two pin tracks
-       (sleep bench, extracted, ff_hot_rhigh: 99 %; schematic 1.55 %). Filter capacitors on the
-       cascode gates did not help (99 %).
+     - On the extracted bank a consumer switched back onto its pin moved its neighbour: SNK2 dipped
+       to 30 nA for 2.7 ns when SNK1's consumer returned, through 14 fF between the two pin tracks,
+       and SRC2 likewise through 6 fF (sleep bench, extracted, ff_hot_rhigh: 99 %; schematic
+       1.55 %). Filter capacitors on the cascode gates did not help (99 %).
      - high
-     - Open: grounded shields between the pin tracks are not drawn yet. sleep_others stands in
-       signoff/pending with its extracted figure.
+     - Grounded met2 shields between the sink pins' tracks and between the source pins' tracks: 2.78
+       to 3.80 % at the five corners (extracted), still over 2 %. Open: the remaining coupling is not
+       found yet, and sleep_others stands in signoff/pending with its extracted figure.
      - sleep_others (extracted, every corner).
 
 3. Runs at the crossings

@@ -334,8 +334,9 @@ proc draw_bank {} {
     track G.NG NG [expr {$y_nmain - $nmain_w / 2 - 1.85}]
     track A.VSS  VSS  [expr {$y_nmain + $nmain_w / 2 + 2.75}] 2.0
     set y 11.2
-    foreach net {NG SNK1 SNK2 SNK3 SNK4 PGB PCB VDD} {
-        track A.$net $net $y
+    # VSS shields between the sink pins' tracks, which run the bank's length side by side
+    foreach net {NG SNK1 SH1 SNK2 SH2 SNK3 SH3 SNK4 PGB PCB VDD} {
+        track A.$net [expr {[string match SH* $net] ? "VSS" : $net}] $y
         set y [expr {$y + 0.8}]
     }
     set y_ncas [expr {$y + 0.4 + $ncas_w / 2 + 0.9}]
@@ -346,8 +347,8 @@ proc draw_bank {} {
     }
     set y_pcas [expr {$y + 0.6 + $pcas_w / 2 + 1.0}]
     set y [expr {$y_pcas + $pcas_w / 2 + 2.0}]
-    foreach net {VSS PX11 PX12 PX21 PX22 PCB NC SRC1 SRC2 PGB PDB} {
-        track B.$net $net $y
+    foreach net {VSS PX11 PX12 PX21 PX22 PCB NC SH4 SRC1 SH5 SRC2 SH6 PGB PDB} {
+        track B.$net [expr {[string match SH* $net] ? "VSS" : $net}] $y
         set y [expr {$y + 0.8}]
     }
     track B.VDD VDD [expr {$y + 0.6}] 2.0
@@ -625,9 +626,19 @@ proc draw_bank {} {
     }
     set x [expr {$x0 - $nmain_l / 2 - 3}]
     foreach keys {{G.NG A.NG} {R.NC G.NC B.NC W.NC1 W.NC2 W.NC3 W.NC4} {A.PGB B.PGB T.PGB}
-                  {A.PCB G.PCB B.PCB W.PCB1 W.PCB2} {R.VSS A.VSS B.VSS R2.VSS} {A.VDD B.VDD}} {
+                  {A.PCB G.PCB B.PCB W.PCB1 W.PCB2} {R.VSS A.VSS B.VSS R2.VSS A.SH1 A.SH2 A.SH3 B.SH4 B.SH5 B.SH6}
+                  {A.VDD B.VDD}} {
         spine $x $keys
         set x [expr {$x - 1.2}]
+    }
+
+    # Shields over the span of the tracks beside them
+    global tracks
+    foreach {shield below above} {A.SH1 A.SNK1 A.SNK2 A.SH2 A.SNK2 A.SNK3 A.SH3 A.SNK3 A.SNK4
+                                  B.SH4 B.SRC1 B.SRC1 B.SH5 B.SRC1 B.SRC2 B.SH6 B.SRC2 B.SRC2} {
+        set xs [concat [dict get $tracks($below) xs] [dict get $tracks($above) xs]]
+        track_at $shield [tcl::mathfunc::min {*}$xs]
+        track_at $shield [tcl::mathfunc::max {*}$xs]
     }
 
     # Pins

@@ -211,10 +211,9 @@ Every figure is untrimmed.
   output by -0.7 to -1.2 % at ss_cold, is not in the extracted runs.
 - A supply dip to exactly 0.5 V leaves BGOOD charged at about 0.8 V for about 4 us at ss_cold while
   the outputs are off (review finding S4-7); dips to 0.52 V and above, and to 0 V, clear it.
-- On the drawn bank a consumer switched back onto its pin dips its neighbour for about 3 ns, through
-  14 fF between the two pin tracks (sleep_others extracted 99 % at ff_hot_rhigh, schematic 1.55 %;
-  review finding S4-8). Shields between the pin tracks are not drawn yet, and the row stands in
-  signoff/pending.
+- On the drawn bank a consumer switched off or back moves the other outputs by up to 3.8 % for a
+  few ns (sleep_others extracted, ff_hot_rhigh; schematic 1.55 %; review finding S4-8), through the
+  pin tracks' coupling that remains after their shields. The row stands in signoff/pending.
 - The model still takes its output current from one whole-circuit operating point, and the drawn
   blocks have no boundary, edge pins or LEF yet; both stand in signoff/pending.
 

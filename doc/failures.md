@@ -133,6 +133,11 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   and each filtered gate has its own power-down clamp beside its diode's, the NC clamps slow (W=0.42,
   L=2) so that the cascodes' channel charge leaves over several ns (at most 14 %, five corners and
   ff, -40 C, 1.98 V).
+- **Pin tracks coupled the outputs on the drawn bank (sleep bench, extracted, ff_hot_rhigh: 99 %,
+  against 1.55 % on the schematic).** Cause: the SNK and SRC pin tracks run the bank's length side
+  by side (14 fF from SNK1 to SNK2, 6 fF from SRC1 to SRC2), so a pin switched with a 1 ns edge
+  dipped its neighbour for 2 to 3 ns. Fix: grounded met2 shields between the pin tracks (2.78 to
+  3.80 %); the rest is still over the 2 % row and stands in signoff/pending.
 
 ## Flag
 - **BGOOD high with the core dead (deadflag bench, ff_hot: BGOOD at VDD with every output at 12 nA).**
