@@ -62,7 +62,7 @@ signoff/trobi.limits.toml.
 
 Figures are untrimmed. Min and max are over the five corners and over every supply and temperature
 at which a row is judged; typ is the tt corner at 1.8 V and 27 C. The columns before the limit come
-from the CI run of commit cfa45d6 (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26), in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
+from the CI run of commit e39467f (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26), in which trobi_core, trobi_startup and trobi_bank are simulated from their extracted
 layouts (capacitance only) and trobi_pd and trobi_bgood from their netlists with estimated wire
 loads. The last column is the same row on the schematic of every block, from
 `make schematic` (`signoff sim signoff/trobi.toml BENCH --corner C --schematic` for every bench and
@@ -76,7 +76,7 @@ The output current and its dependence on supply and temperature are listed below
 |---|---|---|---|---|---|---|---|
 | Output current, each output | tt, 27 C, 1.8 V | 9.945 | 9.946 | 9.947 | uA | >= 8.5 <= 11.5 | 9.945 to 9.947 |
 | Output current, each output | five corners, -40 to 125 C, 1.62 to 1.98 V | 6.893 | 9.946 | 13.65 | uA | >= 5 <= 17 | 6.892 to 13.65 |
-| Output change with supply | 1.62 to 1.98 V, each corner | 0.06894 | 0.0999 | 0.2536 | % | <= 3 | 0.06899 to 0.2511 |
+| Output change with supply | 1.62 to 1.98 V, each corner | 0.06894 | 0.07387 | 0.2536 | % | <= 3 | 0.06899 to 0.2511 |
 | Output span, -40 to 125 C, of the 27 C value | tt, 1.8 V | 23.46 | 23.47 | 23.48 | % | <= 40 | 23.46 to 23.48 |
 | Mirror error behind each diode-side cascode | 1.62, 1.8, 1.98 V | 0.001525 | 0.02797 | 0.5033 | % | <= 1 | 0.001464 to 0.4991 |
 | Least VDS - VDS,sat of the mains and output cascodes | 1.62, 1.8, 1.98 V | 51.68 | 367.1 | 1510 | mV | >= 50 | 52 to 1509 |
@@ -88,21 +88,21 @@ at tt (mismatch bench). The model's figures for matching are in section 5.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Ratio sigma SNK1/SNK2 | tt, 40 fixed seeds | 0.2774 | 0.2774 | 0.2774 | % | <= 1 | 0.2475 to 0.2475 |
-| Ratio sigma SNK1/SNK3 | tt, 40 fixed seeds | 0.2193 | 0.2193 | 0.2193 | % | <= 1 | 0.2271 to 0.2271 |
-| Ratio sigma SNK1/SNK4 | tt, 40 fixed seeds | 0.2133 | 0.2133 | 0.2133 | % | <= 1 | 0.2584 to 0.2584 |
-| Ratio sigma SNK1/SRC1 | tt, 40 fixed seeds | 0.2795 | 0.2795 | 0.2795 | % | <= 1 | 0.2974 to 0.2974 |
-| Ratio sigma SNK1/SRC2 | tt, 40 fixed seeds | 0.3474 | 0.3474 | 0.3474 | % | <= 1 | 0.3388 to 0.3388 |
-| Ratio sigma SNK2/SNK3 | tt, 40 fixed seeds | 0.2077 | 0.2077 | 0.2077 | % | <= 1 | 0.2376 to 0.2376 |
-| Ratio sigma SNK2/SNK4 | tt, 40 fixed seeds | 0.2531 | 0.2531 | 0.2531 | % | <= 1 | 0.236 to 0.236 |
-| Ratio sigma SNK2/SRC1 | tt, 40 fixed seeds | 0.2716 | 0.2716 | 0.2716 | % | <= 1 | 0.3615 to 0.3615 |
-| Ratio sigma SNK2/SRC2 | tt, 40 fixed seeds | 0.3168 | 0.3168 | 0.3168 | % | <= 1 | 0.3696 to 0.3696 |
-| Ratio sigma SNK3/SNK4 | tt, 40 fixed seeds | 0.2108 | 0.2108 | 0.2108 | % | <= 1 | 0.2092 to 0.2092 |
-| Ratio sigma SNK3/SRC1 | tt, 40 fixed seeds | 0.2377 | 0.2377 | 0.2377 | % | <= 1 | 0.3319 to 0.3319 |
-| Ratio sigma SNK3/SRC2 | tt, 40 fixed seeds | 0.3081 | 0.3081 | 0.3081 | % | <= 1 | 0.305 to 0.305 |
-| Ratio sigma SNK4/SRC1 | tt, 40 fixed seeds | 0.2703 | 0.2703 | 0.2703 | % | <= 1 | 0.3378 to 0.3378 |
-| Ratio sigma SNK4/SRC2 | tt, 40 fixed seeds | 0.3047 | 0.3047 | 0.3047 | % | <= 1 | 0.335 to 0.335 |
-| Ratio sigma SRC1/SRC2 | tt, 40 fixed seeds | 0.2629 | 0.2629 | 0.2629 | % | <= 1 | 0.2843 to 0.2843 |
+| Ratio sigma SNK1/SNK2 | tt, 40 fixed seeds | 0.1941 | 0.1941 | 0.1941 | % | <= 1 | 0.2475 to 0.2475 |
+| Ratio sigma SNK1/SNK3 | tt, 40 fixed seeds | 0.2319 | 0.2319 | 0.2319 | % | <= 1 | 0.2271 to 0.2271 |
+| Ratio sigma SNK1/SNK4 | tt, 40 fixed seeds | 0.1954 | 0.1954 | 0.1954 | % | <= 1 | 0.2584 to 0.2584 |
+| Ratio sigma SNK1/SRC1 | tt, 40 fixed seeds | 0.3691 | 0.3691 | 0.3691 | % | <= 1 | 0.2974 to 0.2974 |
+| Ratio sigma SNK1/SRC2 | tt, 40 fixed seeds | 0.3439 | 0.3439 | 0.3439 | % | <= 1 | 0.3388 to 0.3388 |
+| Ratio sigma SNK2/SNK3 | tt, 40 fixed seeds | 0.2578 | 0.2578 | 0.2578 | % | <= 1 | 0.2376 to 0.2376 |
+| Ratio sigma SNK2/SNK4 | tt, 40 fixed seeds | 0.2375 | 0.2375 | 0.2375 | % | <= 1 | 0.236 to 0.236 |
+| Ratio sigma SNK2/SRC1 | tt, 40 fixed seeds | 0.3827 | 0.3827 | 0.3827 | % | <= 1 | 0.3615 to 0.3615 |
+| Ratio sigma SNK2/SRC2 | tt, 40 fixed seeds | 0.3489 | 0.3489 | 0.3489 | % | <= 1 | 0.3696 to 0.3696 |
+| Ratio sigma SNK3/SNK4 | tt, 40 fixed seeds | 0.2254 | 0.2254 | 0.2254 | % | <= 1 | 0.2092 to 0.2092 |
+| Ratio sigma SNK3/SRC1 | tt, 40 fixed seeds | 0.3575 | 0.3575 | 0.3575 | % | <= 1 | 0.3319 to 0.3319 |
+| Ratio sigma SNK3/SRC2 | tt, 40 fixed seeds | 0.3214 | 0.3214 | 0.3214 | % | <= 1 | 0.305 to 0.305 |
+| Ratio sigma SNK4/SRC1 | tt, 40 fixed seeds | 0.3394 | 0.3394 | 0.3394 | % | <= 1 | 0.3378 to 0.3378 |
+| Ratio sigma SNK4/SRC2 | tt, 40 fixed seeds | 0.3141 | 0.3141 | 0.3141 | % | <= 1 | 0.335 to 0.335 |
+| Ratio sigma SRC1/SRC2 | tt, 40 fixed seeds | 0.2239 | 0.2239 | 0.2239 | % | <= 1 | 0.2843 to 0.2843 |
 
 ### 4.3 Supply current
 
@@ -124,24 +124,24 @@ BGOOD (positive when BGOOD rises later).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Outputs within 1 % after the supply is final | 100 ns ramp | 0.8787 | 1.008 | 1.392 | us | <= 2 | 0.8537 to 1.404 |
-| BGOOD up after the supply is final | 100 ns ramp | 1.61 | 1.887 | 2.381 | us | <= 3 | 1.59 to 2.398 |
-| BGOOD after every output is within 5 % | 100 ns ramp | 0.8295 | 1.09 | 1.354 | us | >= 0 | 0.8371 to 1.355 |
+| Outputs within 1 % after the supply is final | 100 ns ramp | 0.8788 | 1.008 | 1.393 | us | <= 2 | 0.8537 to 1.404 |
+| BGOOD up after the supply is final | 100 ns ramp | 1.609 | 1.886 | 2.38 | us | <= 3 | 1.59 to 2.398 |
+| BGOOD after every output is within 5 % | 100 ns ramp | 0.8287 | 1.089 | 1.354 | us | >= 0 | 0.8371 to 1.355 |
 | Outputs within 1 % after the supply is final | 10 us ramp | 0 | 0 | 0 | us | <= 2 | 0 to 0 |
-| BGOOD up after the supply is final | 10 us ramp | 0 | 0 | 0.04497 | us | <= 3 | 0 to 0.02606 |
+| BGOOD up after the supply is final | 10 us ramp | 0 | 0 | 0.04303 | us | <= 3 | 0 to 0.02606 |
 | BGOOD up after the supply is final | 100 us ramp | 0 | 0 | 0 | us | <= 3 | 0 to 0 |
 | BGOOD after every output is within 5 % | 100 us ramp | 1.54 | 6.968 | 6.968 | us | >= 0 | 1.559 to 6.966 |
-| Outputs within 1 % after PD release | release | 1.044 | 1.044 | 1.489 | us | <= 2 | 1.027 to 1.595 |
-| BGOOD up after PD release | release | 1.797 | 2.01 | 2.546 | us | <= 3 | 1.77 to 2.609 |
-| BGOOD after every output is within 5 % | release | 0.8548 | 1.131 | 1.371 | us | >= 0 | 0.8482 to 1.365 |
-| Outputs within 1 %, core off at DC | supply present | 0.8618 | 0.8658 | 1.28 | us | <= 8 | 0.8406 to 1.381 |
-| BGOOD up, core off at DC | supply present | 1.558 | 1.763 | 2.201 | us | <= 10 | 1.53 to 2.247 |
-| Outputs within 1 %, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 0.8638 |  | 1.421 | us | <= 2 | 0.8319 to 1.435 |
-| BGOOD up, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 1.557 |  | 2.467 | us | <= 3 | 1.526 to 2.534 |
-| Highest output above its final | 100 ns, 10 us, 100 us ramps | 0.03807 | 0.1625 | 2.311 | % | <= 50 | 0.02261 to 1.989 |
-| Highest output above its final | release and PD pulses | 0.1246 | 2.098 | 2.614 | % | <= 50 | 0.1252 to 0.1661 |
-| Outputs within 1 % after a supply collapse | 2 or 20 us to 0 V | 0.9127 | 0.9867 | 1.319 | us | <= 2 | 0.8142 to 1.34 |
-| Outputs within 1 % after a dip | 10 us to 1.0 V | 0.3168 | 0.5217 | 0.575 | us | <= 2 | 0.523 to 0.6832 |
+| Outputs within 1 % after PD release | release | 1.048 | 1.048 | 1.492 | us | <= 2 | 1.027 to 1.595 |
+| BGOOD up after PD release | release | 1.798 | 2.011 | 2.547 | us | <= 3 | 1.77 to 2.609 |
+| BGOOD after every output is within 5 % | release | 0.854 | 1.13 | 1.37 | us | >= 0 | 0.8482 to 1.365 |
+| Outputs within 1 %, core off at DC | supply present | 0.8616 | 0.8683 | 1.273 | us | <= 8 | 0.8406 to 1.381 |
+| BGOOD up, core off at DC | supply present | 1.541 | 1.779 | 2.188 | us | <= 10 | 1.53 to 2.247 |
+| Outputs within 1 %, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 0.8579 |  | 1.423 | us | <= 2 | 0.8319 to 1.435 |
+| BGOOD up, 40 samples a corner | 100 ns ramp, ss_cold_rlow and ff_hot_rhigh | 1.524 |  | 2.469 | us | <= 3 | 1.526 to 2.534 |
+| Highest output above its final | 100 ns, 10 us, 100 us ramps | 0.03768 | 0.1623 | 2.333 | % | <= 50 | 0.02261 to 1.989 |
+| Highest output above its final | release and PD pulses | 0.1245 | 2.104 | 2.621 | % | <= 50 | 0.1252 to 0.1661 |
+| Outputs within 1 % after a supply collapse | 2 or 20 us to 0 V | 0.9132 | 0.9876 | 1.32 | us | <= 2 | 0.8142 to 1.34 |
+| Outputs within 1 % after a dip | 10 us to 1.0 V | 0.3194 | 0.5234 | 0.5761 | us | <= 2 | 0.523 to 0.6832 |
 | Phase margin of the core loop | five corners | 66.87 | 69.4 | 72.21 | deg | >= 45 | 66.68 to 72.23 |
 
 ### 4.5 Every starting state
@@ -152,17 +152,17 @@ leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Outputs within 1 % from a forced core state | NX, PC, PG at VSS or VDD | 0.5716 | 2 | 3.994 | us | <= 8 | 0.595 to 2.73 |
-| BGOOD up from a forced core state | NX, PC, PG at VSS or VDD | 1.141 | 2.848 | 5.018 | us | <= 10 | 1.135 to 3.631 |
-| BGOOD after every output is within 5 % | forced core states | 0.6111 | 1.019 | 1.397 | us | >= 0 | 0.6179 to 1.354 |
-| Outputs within 1 % after a 20 us dip | to 0.6 to 1.2 V | 0.2031 | 0.6715 | 1.062 | us | <= 2 | 0.1206 to 1.113 |
+| Outputs within 1 % from a forced core state | NX, PC, PG at VSS or VDD | 0.573 | 2.003 | 3.995 | us | <= 8 | 0.595 to 2.73 |
+| BGOOD up from a forced core state | NX, PC, PG at VSS or VDD | 1.142 | 2.846 | 5.02 | us | <= 10 | 1.135 to 3.631 |
+| BGOOD after every output is within 5 % | forced core states | 0.6122 | 1.015 | 1.395 | us | >= 0 | 0.6179 to 1.354 |
+| Outputs within 1 % after a 20 us dip | to 0.6 to 1.2 V | 0.2 | 0.6727 | 1.064 | us | <= 2 | 0.1206 to 1.113 |
 | BGOOD up after a 20 us dip | to 0.6 to 1.2 V | 0.4805 | 1.17 | 1.683 | us | <= 3 | 0.4845 to 1.718 |
-| BGOOD after every output is within 5 % | 20 us dips | 0.1982 | 0.7874 | 1.071 | us | >= 0 | 0.1321 to 1.072 |
-| Highest output above its final | 20 us dips | 0 | 0.1359 | 11.48 | % | <= 50 | 0 to 6.205 |
-| Outputs within 1 % after a PD pulse | 2 to 50 ns | 0 | 0.9847 | 1.401 | us | <= 2 | 0 to 1.518 |
-| BGOOD up after a PD pulse | 2 to 50 ns | 0 | 1.917 | 2.454 | us | <= 3 | 0 to 2.518 |
-| BGOOD after every output is within 5 % | PD pulses of 2 to 50 ns | 0.8229 | 1.099 | 4.271 | us | >= 0 | 0.8163 to 4.293 |
-| Highest output above its final | PD pulses of 2 to 50 ns | 0.005976 | 1.777 | 16.5 | % | <= 50 | 0.0003848 to 3.942 |
+| BGOOD after every output is within 5 % | 20 us dips | 0.1972 | 0.7449 | 1.07 | us | >= 0 | 0.1321 to 1.072 |
+| Highest output above its final | 20 us dips | 0 | 0.1355 | 13.22 | % | <= 50 | 0 to 6.205 |
+| Outputs within 1 % after a PD pulse | 2 to 50 ns | 0 | 0.9877 | 1.404 | us | <= 2 | 0 to 1.518 |
+| BGOOD up after a PD pulse | 2 to 50 ns | 0 | 1.917 | 2.455 | us | <= 3 | 0 to 2.518 |
+| BGOOD after every output is within 5 % | PD pulses of 2 to 50 ns | 0.8222 | 1.098 | 4.271 | us | >= 0 | 0.8163 to 4.293 |
+| Highest output above its final | PD pulses of 2 to 50 ns | 0.00501 | 1.794 | 16.62 | % | <= 50 | 0.0003848 to 3.942 |
 | BGOOD with the core at zero current, share of VDD | SU held low | 1.34e-07 | 1.848e-07 | 1.87e-06 | % | <= 10 | 1.34e-07 to 1.87e-06 |
 
 ### 4.6 Consumers and supply
@@ -177,12 +177,12 @@ doc/design_review.rst: a pin switched back couples into its neighbour's track fo
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Change of the other outputs while one consumer sleeps | SNK1 or SRC1, 1 us, path or supply switched | 0.2032 | 1.236 | 104.3 | % | <= 2 | 0.002447 to 1.544 |
+| Change of the other outputs while one consumer sleeps | SNK1 or SRC1, 1 us, path or supply switched | 0.02566 | 0.7823 | 3.797 | % | <= 2 | 0.002447 to 1.544 |
 | Voltage across an output for 1 % of its current | pin to its far rail | 0.4896 | 0.5775 | 0.6957 | V | <= 0.75 | 0.4896 to 0.6952 |
 | Output resistance at the consumer's voltage | each output | 56.81 | 265 | 444.6 | MOhm |  | 56.81 to 444.6 |
 | Supply rejection, (dI/I)/(dV/V) | 1 kHz | -50.39 | -50.39 | -34.73 | dB |  | -50.41 to -34.81 |
-| Supply rejection, (dI/I)/(dV/V) | 1 MHz | -19.32 | -18.56 | -13.29 | dB |  | -23.49 to -17.71 |
-| Supply rejection, (dI/I)/(dV/V) | 10 MHz | -18.96 | -18.01 | -2.659 | dB |  | -22.11 to -10.31 |
+| Supply rejection, (dI/I)/(dV/V) | 1 MHz | -19.43 | -18.67 | -13.37 | dB |  | -23.49 to -17.71 |
+| Supply rejection, (dI/I)/(dV/V) | 10 MHz | -19.22 | -18.34 | -3.822 | dB |  | -22.11 to -10.31 |
 | Mirror ratio error with the drawn sa and sb | each mirror, per unit | 0 | 0 | 0 | % | >= -1 <= 1 | 0 to 0 |
 
 ### 4.7 Bias-good flag
@@ -194,9 +194,9 @@ The flag levels and the margins of its comparators are listed below. A margin is
 |---|---|---|---|---|---|---|---|
 | BGOOD while running, share of VDD | five corners | 100 | 100 | 100 | % | >= 90 | 100 to 100 |
 | BGOOD in power-down, share of VDD | five corners | 1.34e-07 | 1.848e-07 | 1.847e-06 | % | <= 10 | 1.34e-07 to 1.847e-06 |
-| Window low side margin, mean less 3 sigma | 40 samples | 8.471 | 11.89 | 15.21 | % | >= 0 | 7.976 to 14.53 |
-| Window high side margin, mean less 3 sigma | 40 samples | 8.977 | 10.21 | 11.19 | % | >= 0 | 8.81 to 11.22 |
-| Headroom comparison margin, mean less 3 sigma | 40 samples | 10.04 | 13.51 | 13.91 | % | >= 0 | 9.293 to 13.24 |
+| Window low side margin, mean less 3 sigma | 40 samples | 9.522 | 12.82 | 16.06 | % | >= 0 | 7.976 to 14.53 |
+| Window high side margin, mean less 3 sigma | 40 samples | 9.966 | 11.3 | 12.43 | % | >= 0 | 8.81 to 11.22 |
+| Headroom comparison margin, mean less 3 sigma | 40 samples | 10.09 | 13.52 | 13.92 | % | >= 0 | 9.293 to 13.24 |
 
 ## 5. Model figures
 
@@ -207,15 +207,15 @@ whole circuit at the same corner by the command bench `model` (model/bench.py). 
 current is the locked row model_agreement (at most 3 %). Start-up and flag times are the model's
 first-order predictions beside the whole circuit's figures from the same run, which is the start-up
 bench's deck at a 100 ns ramp. The noise figures are from .noise (ngspice has no periodic noise
-analysis and its devices are silent in transient). The table is from the CI run of commit cfa45d6 (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26).
+analysis and its devices are silent in transient). The table is from the CI run of commit e39467f (HOME=$(mktemp -d) bash .ci/run on a fresh clone, 2026-12-26).
 
 | Corner | Model error, worst output (%) | Settling, model / circuit (us) | BGOOD, model / circuit (us) | k*R1*Ct (us) | TC (ppm/K) | Line (%/V) | Ratio sigma, model (%) | Noise at 1 kHz (pA/rtHz) | R1's share (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.06193 | 0.9927 / 1.008 | 1.329 / 1.887 | 0.6822 | -1428 | 0.03487 | 0.3943 | 9.402 | 0.4382 |
-| ss_cold | 0.04172 | 0.8414 / 0.9955 | 1.432 / 2.189 | 0.8833 | -1257 | 0.06037 | 0.485 | 10.3 | 0.2426 |
-| ff_hot | 0.06003 | 1.205 / 1.239 | 1.288 / 1.786 | 0.5041 | -1685 | 0.1217 | 0.3226 | 8.576 | 0.8438 |
-| ss_cold_rlow | 0.0214 | 0.7058 / 0.8787 | 0.9963 / 1.61 | 0.5356 | -1126 | 0.1735 | 0.427 | 12.62 | 0.2188 |
-| ff_hot_rhigh | 0.01599 | 1.47 / 1.392 | 1.782 / 2.381 | 0.825 | -1828 | 0.1264 | 0.369 | 6.938 | 0.9445 |
+| tt | 0.06204 | 0.993 / 1.008 | 1.329 / 1.886 | 0.6822 | -1428 | 0.03487 | 0.3943 | 9.402 | 0.4382 |
+| ss_cold | 0.04181 | 0.8417 / 0.9957 | 1.433 / 2.188 | 0.8833 | -1257 | 0.06037 | 0.485 | 10.3 | 0.2426 |
+| ff_hot | 0.06008 | 1.205 / 1.24 | 1.288 / 1.786 | 0.5041 | -1685 | 0.1217 | 0.3226 | 8.576 | 0.8438 |
+| ss_cold_rlow | 0.0214 | 0.706 / 0.8788 | 0.9965 / 1.609 | 0.5356 | -1126 | 0.1735 | 0.427 | 12.62 | 0.2188 |
+| ff_hot_rhigh | 0.016 | 1.47 / 1.393 | 1.782 / 2.38 | 0.825 | -1828 | 0.1264 | 0.369 | 6.938 | 0.9445 |
 
 The start-up prediction is t_inject + ln(100) (tau_loop + tau_bank): the injector's charge into NX
 up to V_NX - VGS1, then the core loop's unity-gain frequency and the bank's bandwidth, both from AC
@@ -307,7 +307,7 @@ bench). The flag and power-down blocks are not drawn. Sizes are the bounding box
 |---|---|---|---|
 | trobi_core | 62.5 | 82.3 | 5145 |
 | trobi_startup | 62.3 | 50.6 | 3155 |
-| trobi_bank | 304.5 | 144.8 | 44076 |
+| trobi_bank | 304.5 | 149.6 | 45538 |
 
 | trobi_core | trobi_startup | trobi_bank |
 |---|---|---|

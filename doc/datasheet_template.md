@@ -226,7 +226,7 @@ bench). The flag and power-down blocks are not drawn. Sizes are the bounding box
 |---|---|---|---|
 | trobi_core | 62.5 | 82.3 | 5145 |
 | trobi_startup | 62.3 | 50.6 | 3155 |
-| trobi_bank | 304.5 | 144.8 | 44076 |
+| trobi_bank | 304.5 | 149.6 | 45538 |
 
 | trobi_core | trobi_startup | trobi_bank |
 |---|---|---|
