@@ -259,18 +259,6 @@ proc mirror_unit {pmain pcas x y_pmain y_pcas pg pc vdd np drain} {
 # --- trobi_bank ---------------------------------------------------------------------------------
 
 proc draw_bank {} {
-    # Via stacks to the MIM plates
-    set via2 {{x y} {
-        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    }}
-    set via3 {{x y} {
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }}
-
     # Sizes
     set nmain_w 13.5;  set nmain_l 13.5
     set ncas_w  8;     set ncas_l  2
