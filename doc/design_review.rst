@@ -91,7 +91,7 @@ The table holds every finding in the order it was raised.
    * - DR-10
      - Start-up figures go negative on slow ramps, and a wrong end state passes.
      - high
-     - Clipped settle and flag times, unclipped lead, end-state check (measure/trobi_measure.py).
+     - Clipped settle and flag times, unclipped flag lead, end-state check (measure/trobi_measure.py).
      - tests/test_measure.py cases slow_ramp, flag_bounce, wrong_end.
    * - DR-11
      - The bank cannot settle in its share.
@@ -207,7 +207,7 @@ The table holds every finding in the order it was raised.
        instead, and the timer's current sources shrank (R6-2), which also lightened PGB. The
        settling aim stays missed at ff_hot_rhigh (1.36 us after release, extracted, CI run); the
        2 us limit holds with 0.64 us to spare, and the flag's 3 us with 0.61 us (2.39 us after
-       release at ss_cold, where R1 and Ct are both high); the least lead is 0.44 us.
+       release at ss_cold, where R1 and Ct are both high); the least flag lead is 0.44 us.
      - pdrelease and startup rows at ff_hot_rhigh; startup_*_mismatch at ff_hot_rhigh; the
        crossing runs of section 3.
    * - R5-2
@@ -388,9 +388,10 @@ The table holds every finding in the order it was raised.
        the 0.5 ns edges of PDI and PDB cut the cascodes off at once, so a 1 ns spike of up to 101 %
        came out of the pins at the start of every power-down (pdrelease bench, 2 ns, ff_hot_rhigh).
      - high
-     - A stretcher in trobi_pd gives the blocks at least 23 to 40 ns of power-down, its inverters
-       at L=1 give edges of a few ns, and the source switches are at L=4: overshoot at most 1.8 %
-       for every pulse width (pdrelease bench, five corners).
+     - A stretcher in trobi_pd, read through a slow Schmitt trigger, gives the blocks 76 to 157 ns
+       of power-down after a 5 ns pulse (or none, where the input buffer filters the pulse); the
+       source switches are at L=4. Overshoot at most 1.8 % for every pulse width on the bank of
+       that time (pdrelease bench, five corners); with the bank's filtered gates see S4-6.
      - pdglitch_overshoot, pdrelease_overshoot.
    * - S4-3
      - MK3 pulled PCB from near VDD to VSS within 10 ns on a supply return: sources 61 % over their
@@ -407,10 +408,10 @@ The table holds every finding in the order it was raised.
      - dead_bgood, dead_iout (every corner); fault no_dead_detector.
    * - S4-5
      - A PD pulse of 2 ns is filtered by the input buffer at ss_cold and ss_cold_rlow, so the flag
-       never drops and the lead figure read -4 us (the run's length).
+       never drops and the flag-lead figure read -4 us (the run's length).
      - low
-     - The lead now counts a flag that stays high from t_begin as rising at t_begin, so that outputs
-       outside 5 % under a high flag still give a negative lead (tests/test_measure.py).
+     - The flag lead now counts a flag that stays high from t_begin as rising at t_begin, so that outputs
+       outside 5 % under a high flag still give a negative flag lead (tests/test_measure.py).
      - pdglitch_lead; test_lead_with_the_flag_high_throughout.
    * - S4-6
      - With each output's cascodes behind a filter, power-down clamped NC and PCB alone, so a PD
@@ -451,7 +452,7 @@ The runs are schematic runs of the final netlists, ``signoff sim signoff/trobi.t
 --schematic --samples 0`` with the ``--at`` values named. Every row held, so no row was added for
 them; the fast and cold case at 1.98 V, which overshot by 54 to 55 % before the start-up was
 rebuilt, now overshoots by 0.19 % on a 100 ns ramp. The table gives the worst figure of each bench
-over its cases (settle and flag in us, overshoot in %).
+over its cases (settle, flag and flag lead in us, overshoot in %).
 
 .. list-table::
    :header-rows: 1
@@ -462,25 +463,25 @@ over its cases (settle and flag in us, overshoot in %).
      - ff_hot at temp=-40 (1.98 V)
      - ss_cold at temp=125, vdd=1.98
    * - startup, tramp=1e-7, tmax=1e-9
-     - settle 1.29, flag 1.82, lead 0.81, overshoot 0.14
-     - settle 0.78, flag 1.47, lead 0.85, overshoot 0.19
-     - settle 1.33, flag 2.43, lead 1.39, overshoot 0.14
+     - settle 1.29, flag 1.82, flag lead 0.81, overshoot 0.14
+     - settle 0.78, flag 1.47, flag lead 0.85, overshoot 0.19
+     - settle 1.33, flag 2.43, flag lead 1.39, overshoot 0.14
    * - pdrelease, tpulse=0, 2n, 5n, 10n, 20n
-     - settle 1.51, flag 2.06, lead 0.80, overshoot 1.5
-     - settle 0.79, flag 1.52, lead 0.85, overshoot 14.0
-     - settle 1.48, flag 2.61, lead 1.39, overshoot 2.4
+     - settle 1.51, flag 2.06, flag lead 0.80, overshoot 1.5
+     - settle 0.79, flag 1.52, flag lead 0.85, overshoot 14.0
+     - settle 1.48, flag 2.61, flag lead 1.39, overshoot 2.4
    * - dcstart
-     - settle 1.26, flag 1.72, lead 0.72
-     - settle 0.69, flag 1.36, lead 0.80
-     - settle 1.27, flag 2.35, lead 1.34
+     - settle 1.26, flag 1.72, flag lead 0.72
+     - settle 0.69, flag 1.36, flag lead 0.80
+     - settle 1.27, flag 2.35, flag lead 1.34
    * - brownout, tdown=2e-5, vlow=0, 0.7, 0.8
-     - settle 1.26, flag 1.79, lead 0.19
-     - settle 0.75, flag 1.37, lead 0.62
-     - settle 1.27, flag 2.32, lead 0.63
+     - settle 1.26, flag 1.79, flag lead 0.19
+     - settle 0.75, flag 1.37, flag lead 0.62
+     - settle 1.27, flag 2.32, flag lead 0.63
    * - forced, every NX, PC, PG state
-     - settle 2.30, flag 2.73, lead 0.62
-     - settle 1.75, flag 2.35, lead 0.59
-     - settle 2.51, flag 3.55, lead 1.05
+     - settle 2.30, flag 2.73, flag lead 0.62
+     - settle 1.75, flag 2.35, flag lead 0.59
+     - settle 2.51, flag 3.55, flag lead 1.05
    * - deadflag
      - BGOOD 0.000 % of VDD, outputs 12 nA
      - BGOOD 0.000 %, outputs 6 pA

@@ -97,7 +97,8 @@ XMPB     PCB   PCB VDD VDD       sky130_fd_pr__pfet_01v8_lvt w=1    l=6    nf=1 
 * --- Consumer sleep ----------------------------------------------------------------------------
 * A consumer may let go of its pin (its island's supply off, or a switch in its path open). Each
 * pin then has a clamp that keeps its main saturated, and each output's cascodes sit on a gate of
-* their own behind a filter, so that the other outputs stay within 1 %.
+* their own behind a filter, so that the other outputs stay within 2 % (1.55 % at worst on the
+* schematic; the drawn pin tracks still couple more, see the design review's S4-8).
 
 * Sink clamps, gate NC
 * Off while a consumer holds the pin. An open pin stops at NC less the clamp's VGS, 0.39 to

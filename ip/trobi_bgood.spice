@@ -71,9 +71,9 @@ XMNH  CH    HG  VSS VSS sky130_fd_pr__nfet_01v8     w=2.35 l=8   nf=1 ad=0.6815 
 * Open while 0.83 < I(MR)/I(C2) / 1.83 < 1.19, where 1.83 is the running ratio (1.80 to 1.86 over
 * the five corners and tt at -40/125 C and 1.62/1.98 V). The window is this wide for mismatch,
 * because the chain behind it (MP2 against MPF, MN1 against the replica) alone has a sigma of 2.6
-* to 3.4 % of current. The replica's steepness keeps the lead: at the low edge the core is still
-* about 2.5 % short. During a rise, and when MP2 runs out of headroom and NX falls, MR (steep in
-* NY) is far below C2.
+* to 3.4 % of current. The replica's steepness keeps the flag after the outputs: at the low edge
+* the core is still about 2.5 % short. During a rise, and when MP2 runs out of headroom and NX
+* falls, MR (steep in NY) is far below C2.
 * Pair margins, mean over sigma of 40 fixed-seed samples at the five corners (flagmargin bench):
 * CA 4.8 (ss_cold) to 8.1, CB 5.2 (ss_cold) to 7.7, CH 6.3 (ss_cold) to 9.4.
 
@@ -99,7 +99,8 @@ XMNB5 CB    C2G VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=15  nf=1 ad=0.29   
 * MZA then holds CA low, so that the window is closed with the core at zero current whatever SU
 * does. Without it the comparators float at zero current, and at ff_hot the lvt loads' leakage
 * opened the window and charged CT, so that BGOOD rose with every output at 12 nA.
-* Pull-up, eight long PMOS with gates on VSS, 40 to 120 nA over the corners
+* Pull-up, eight long PMOS with gates on VSS, about 40 to 120 nA over the corners (one such device
+* carries 311 to 961 nA)
 XMZU1  ZU1   VSS VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMZU2  ZU2   VSS ZU1   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMZU3  ZU3   VSS ZU2   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -108,7 +109,7 @@ XMZU5  ZU5   VSS ZU4   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.12
 XMZU6  ZU6   VSS ZU5   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMZU7  ZU7   VSS ZU6   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMZU8  Z     VSS ZU7   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-* MN1 copy, a tenth: the threshold on MN1's current is 0.4 to 1.2 uA
+* MN1 copy, a tenth: the threshold on MN1's current is about 0.4 to 1.2 uA
 XMZN  Z     NY  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMZA  CA    Z   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 

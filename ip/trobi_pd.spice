@@ -12,13 +12,15 @@
 * far over the power-down budget at ff_hot with PD high.
 XSP1  SPA PD  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XSP2  PDS PD  SPA VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* Hysteresis feedback, each stack's middle node to the far rail (XSP3, XSN3)
 XSP3  SPA PDS VSS VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN1  SNA PD  VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
 XSN2  PDS PD  SNA VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
 XSN3  SNA PDS VDD VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Pulse stretcher, PDS to PDB
 * SB rises with PD at once and falls through the XSBN stack, so that the blocks see a power-down of
-* at least 23 ns (ff, -40 C, 1.98 V) to 40 ns (tt). A pulse of a few ns then ends in a whole restart.
+* 76 ns (ff, -40 C, 1.98 V) to 157 ns (ss_cold) after a 5 ns pulse, through the Schmitt trigger
+* below. A pulse of a few ns then ends in a whole restart.
 * Shorter internal pulses left the rails half discharged and the start-up's kicks drove the outputs
 * up to 155 % over their final.
 XSBP  SB  PDS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -37,6 +39,7 @@ XSBC  SB  VSS           sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * 100 % at the start of every power-down.
 XBP1  BPA SB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XBP2  PDB SB  BPA VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* Hysteresis feedback to the far rail, as in the input trigger (XBP3, XBN3)
 XBP3  BPA PDB VSS VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN1  BNA SB  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN2  PDB SB  BNA VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -81,8 +81,8 @@ def flag_us(t, vbgood, vdd, t_final):
 def flag_lead_us(t, outputs, finals, vbgood, vdd, t_begin, t_final):
     """First rise of BGOOD at or after t_begin minus the time from which every output stays
     within +/-5 % of its final, in us, unclipped. BGOOD high throughout from t_begin counts as a
-    rise at t_begin, so that outputs outside the band under a high flag give a negative lead;
-    -(t_end - t_final) if BGOOD is low at t_begin and never rises."""
+    rise at t_begin, so that outputs outside the band under a high flag give a negative flag
+    lead; -(t_end - t_final) if BGOOD is low at t_begin and never rises."""
     after = t >= t_begin
     if (bgood_margin(vbgood[after], vdd[after]) > 0).all():
         return (t_begin - latest_entry(t, outputs, finals, LEAD_TOL)) * US

@@ -103,7 +103,7 @@ def test_lead_with_the_flag_high_throughout():
     out = {o: np.full_like(t, 10e-6) for o in tm.OUTPUTS}
     fin = {o: 10e-6 for o in tm.OUTPUTS}
     assert tm.flag_lead_us(t, out, fin, bgood, vdd, 2e-6, 2.5e-6) == pytest.approx(2.0, abs=1e-9)
-    # snk2 sags 10 % from 3 us to 3.5 us under the high flag: the lead is negative
+    # snk2 sags 10 % from 3 us to 3.5 us under the high flag: the flag lead is negative
     out["snk2"] = np.where((t > 3e-6) & (t < 3.5e-6), 9e-6, 10e-6)
     lead = tm.flag_lead_us(t, out, fin, bgood, vdd, 2e-6, 2.5e-6)
     assert lead == pytest.approx(2.0 - 3.5, abs=0.011)
@@ -124,12 +124,12 @@ EXP_5PCT = 1.0 + 0.5 * LN20  # snk1 tau 0.5 us from t_final = 1 us: into 5 % at 
 KICK = (0.2 * math.log(60), 2.0, 3.0 - (1.0 + 0.2 * math.log(12)), 60.0)  # 16 -> 10 uA, tau 0.2 us
 SETTLE_CASES = {  # settle_us, flag_us, flag_lead_us, overshoot_pct
     "exp_rise": (0.5 * LN100, 2.0, 3.0 - EXP_5PCT, 0.0),
-    "exp_fall": (4.0, 4.0, -4.0, 0.0),  # falls away from its final: the run's length, lead negative
+    "exp_fall": (4.0, 4.0, -4.0, 0.0),  # falls away from its final: the run's length, flag lead negative
     "order_first": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20), 0.0),  # 1 %: snk1, 5 %: src2
     "order_last": (0.5 * LN100, 2.5, 3.5 - (2.6 + 0.1 * LN20), 0.0),  # 1 %: src2, 5 %: snk1
     "slow_ramp": (0.0, 0.0, 3.0 - (1.0 + 0.2 * LN20), 0.0),  # done before the ramp ends at 6 us
     "flag_bounce": (0.1 * LN100, 2.0, 2.0 - (1.0 + 0.1 * LN20), 0.0),  # last rise 3 us, first 2 us
-    "early_flag": (0.5 * LN100, 2.0, 1.5 - EXP_5PCT, 0.0),  # pulse at 1.5 us: negative lead
+    "early_flag": (0.5 * LN100, 2.0, 1.5 - EXP_5PCT, 0.0),  # pulse at 1.5 us: negative flag lead
     "wrong_end": (4.0, 4.0, -4.0, 0.0),  # snk3 ends at 6 uA against 10 uA
     "kick_a": KICK,  # snk1 peaks at 16 uA, src2 at 13 uA
     "kick_b": KICK,  # the same peaks on the other outputs

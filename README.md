@@ -153,7 +153,7 @@ typical beside the corners, are in doc/datasheet.md.
 | wiring (start-up supply on its own port VDDSU) and the IP's top | ip/trobi_nets.spice, ip/trobi.spice |
 | layout of core, start-up and bank (Magic script; GDS built into build/layout, never committed) | layout/trobi.tcl, layout/plot_layout.py |
 | benches, plain ngspice decks | benches/*.sp (fixture.sp is the shared surroundings) |
-| measurement code (settling, flag, lead, overshoot, ratios; saturation bench) and its tests | measure/, tests/ |
+| measurement code (settling, flag, flag lead, overshoot, ratios; saturation bench) and its tests | measure/, tests/ |
 | sign-off configurations, locked limits, pending list | signoff/trobi.toml, signoff/trobi_core.toml, signoff/trobi_startup.toml, signoff/trobi_bank.toml, signoff/trobi.limits.toml, signoff/pending |
 | design review table, design failures, attempt records, long mismatch sweeps | doc/design_review.rst, doc/failures.md, doc/attempts.md, doc/sweeps/ |
 | model of errors and noise: equations, its command bench, long records | model/trobi_model.py, model/bench.py, model/records.py, doc/records/ |

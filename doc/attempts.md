@@ -10,7 +10,7 @@ Failing case: on a 100 us ramp the window of trobi_bgood opens while the supply 
 outputs are then 28 % short because the bank's feed and the sources lack headroom.
 
 1. Canary offset raised from about 50 mV to about 150 mV above the consumer copy (two RC segments).
-   startup bench, ff_hot, 10 us ramp: lead -0.16 us before and after; no effect (the replica, not the
+   startup bench, ff_hot, 10 us ramp: flag lead -0.16 us before and after; no effect (the replica, not the
    canary, was the branch that lost headroom on that ramp).
 2. Replica diode and window mirrors made lvt (the replica keeps its current down to about 0.8 V).
    startup bench: the 10 us ramp met at every corner (ff_hot +0.72 us); the 100 us ramp still fails:
@@ -28,14 +28,14 @@ Failing case: after a collapse of the supply to 0 V (2 or 20 us, 100 ns edges) B
 0.5 V of charge and reads high as the supply returns through 0.5 to 1.1 V; and SU, dragged below VSS
 by its capacitors during the collapse, returns to only 0.92 V at ss_cold, so the core restarts slowly.
 
-0. As first built (brownout bench): lead -1.2 us (tt) to -2.5 us (ss_cold), settle 2.7 us at ss_cold.
+0. As first built (brownout bench): flag lead -1.2 us (tt) to -2.5 us (ss_cold), settle 2.7 us at ss_cold.
 1. A latch on SU in trobi_startup (inverter MLN/MLP on SU, current-limited pull-up MLU of 0.8 to 2.4
    uA, which MS3's 8 to 12 uA overpowers once the core runs). brownout bench: settle met at every
-   corner (ss_cold 1.28 / 1.34 us); lead still -1.0 to -1.2 us at tt, ss_cold, ss_cold_rlow, because
+   corner (ss_cold 1.28 / 1.34 us); flag lead still -1.0 to -1.2 us at tt, ss_cold, ss_cold_rlow, because
    BGOOD keeps its charge through the collapse.
 2. A supply-loss discharge of BGOOD in trobi_bgood (node F, held at VDD - VT on a 0.21 pF capacitor,
    powers an inverter of VDD whose output empties BGOOD while VDD is gone). brownout bench, all five
-   corners: every row met (lead tt +0.72, ss_cold +1.08, ss_cold_rlow +0.80 us at the worst event).
+   corners: every row met (flag lead tt +0.72, ss_cold +1.08, ss_cold_rlow +0.80 us at the worst event).
    Met.
 
 ## Flag comparator margins (project rows flag_margin_low, flag_margin_high, flag_margin_headroom)
@@ -86,7 +86,7 @@ ss_cold, schematic. Each attempt is judged by `signoff sim signoff/trobi.toml st
    at ff_hot_rhigh, over the 2 us limit.
 2. Gates on VSS, 24 and then 36 devices: 80 and 54 nA at ff, -40 C, 1.98 V; with 36, SU takes about
    3 us to reach the latch from the DC start, and with SU low and the core dead the flag's comparators
-   see no current: BGOOD rose before the outputs (dcstart, ff_hot_rhigh, lead -3.8 us) and the
+   see no current: BGOOD rose before the outputs (dcstart, ff_hot_rhigh, flag lead -3.8 us) and the
    settling took 10.4 us at ss_cold.
 3. Gates on NX kept (0.01 to 18 nA at tt, at most 29 nA over the grid; no coupling into the
    reference, because NX sits inside the loop's gain); nodesets for PC, NG, NC, PGB and PCB added to

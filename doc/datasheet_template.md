@@ -91,7 +91,7 @@ settled operating point.
 ### 4.4 Start-up, power-down release and flag timing
 
 Times run from the instant the supply is final or PD is released. Settling is to 1 % of each
-output's final value, and the lead is the time from the outputs' entry into 5 % to the first rise of
+output's final value, and the flag lead is the time from the outputs' entry into 5 % to the first rise of
 BGOOD (positive when BGOOD rises later).
 
 @timing@
@@ -180,7 +180,7 @@ timer charges Ct and BGOOD rises about k*R1*Ct later. The start-up rows hold for
 **Power-down.** With PD high, the input buffer turns every block off: the mirror gates and cascode
 gates are clamped to VDD, NX, NY and the sink rail to VSS, and the inner nodes of the source units
 are pulled to VSS. BGOOD is driven low. The buffer stretches any pulse that passes its input to a
-power-down of at least 23 to 40 ns, through a Schmitt trigger, so that a pulse either leaves the
+power-down of 76 to 157 ns after a 5 ns pulse, through a Schmitt trigger, so that a pulse either leaves the
 outputs alone or ends in a whole restart. The detector node D is set high, so that the release
 restarts the core.
 

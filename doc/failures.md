@@ -88,8 +88,15 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **Short PD pulses left the rails half discharged (pdrelease bench, pulses of 2 to 20 ns: overshoot
   up to 155 % at ss_cold and 114 % at ff_hot_rhigh).** Cause: a pulse of a few ns clamped NC and PC
   part of the way, and the start-up's kicks on release then met a bank that was still partly running.
-  Fix: a stretcher (SB, XSBP, the XSBN stack and XSBC) gives the blocks a power-down of at least 23 to
-  40 ns, after which every release is a whole restart.
+  Fix: a stretcher (SB, XSBP, the XSBN stack and XSBC) gives the blocks a power-down of 23 to 40 ns
+  at least, after which every release is a whole restart (76 to 157 ns after a 5 ns pulse once the
+  Schmitt trigger below was added).
+- **A runt PD pulse half powered the circuit down (pdrelease bench, 2 ns pulse, ss_cold_rlow, with
+  the bank's filtered gates: flag lead -0.06 us).** Cause: SB rose to only 0.98 V, so the plain
+  inverter after it gave a 40 ns runt on PDB that opened the PMOS clamps alone, and the sources fell
+  22 % under a high flag. Fix: a slow Schmitt trigger from SB to PDB, so that a pulse gives no
+  power-down or a whole one (no runt in the pulses run: 1, 2, 3 and 5 ns at the five corners, and
+  2 to 50 ns in CI).
 - **A 1 ns spike at the start of every power-down (pdrelease bench, 2 ns pulse: overshoot 101 % at
   ff_hot_rhigh, 70 % at ff_hot).** Cause: PDI and PDB had edges of 0.5 ns, so the source switches and
   the NC clamp cut the cascodes off at once and their channel charge came out of the pins. Slower
@@ -149,10 +156,10 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   MN1 over corners. Fix: four MN1-size devices in series, window centred on the measured ratio.
 - **Window closed at ff_hot.** An lvt clamp on a comparator node leaked 85 nA against a 50 nA margin.
   Fix: standard-VT clamps and logic.
-- **Flag before the outputs on a 10 us ramp (startup bench, ff_hot: lead -0.16 us).** Cause: the
+- **Flag before the outputs on a 10 us ramp (startup bench, ff_hot: flag lead -0.16 us).** Cause: the
   replica's diode (standard VT, VSG near 1 V) lost headroom together with the canary, the ratio stayed
   near 1 and the window opened with the outputs 30 to 50 % low. Fix: the replica's diode and the
-  window's mirror devices are lvt (lead +0.72 us).
+  window's mirror devices are lvt (flag lead +0.72 us).
 - **Flag before the outputs on a 100 us ramp (startup bench; tt -2.6 us, ff_hot -11.8 us,
   ff_hot_rhigh -9.4 us).** Cause: the steep replica (core not yet final) and the starved canary
   (headroom) fall together and cancel in one ratio; below 1.2 V the outputs' shortfall comes from the
@@ -161,7 +168,7 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
 - **Headroom canary offset diode with its body on VSS** grew when cold and left the canary at 0.76 of
   its twin at ss_cold_rlow, 1.62 V (window shut at the operating point). Fix: W=4 L=8, body on its
   source (own p-well in layout).
-- **False flag after a supply collapse (brownout bench; tt, ss_cold, ss_cold_rlow: lead -1.0 to
+- **False flag after a supply collapse (brownout bench; tt, ss_cold, ss_cold_rlow: flag lead -1.0 to
   -2.5 us).** Cause: BGOOD keeps about 0.5 V through a collapse (clamped one junction above the dead
   supply) and reads high as the supply returns; SU, dragged below VSS by its capacitors and clamped,
   returned to only 0.92 V and the core restarted late (settle 2.7 us at ss_cold). Fix: a latch on SU
@@ -193,7 +200,7 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   3 pF of gate charge pulled PGB by 1 mV. Steering their current to VSS at the trip was tried and
   made it worse (the switch-over left their drain floating for a few ns: sources 1.7 % low at the
   trip, settle 2.48 us at ss_cold). Fix: MT1/MT2 of W=3.75 L=3, a sixteenth of the gate area; the
-  flag then rises 0.2 us earlier and the least lead is 0.44 us (brownout bench, dip to 1.0 V,
+  flag then rises 0.2 us earlier and the least flag lead is 0.44 us (brownout bench, dip to 1.0 V,
   ss_cold_rlow).
 
 - **Headroom canary offset of W=8 closed the window only 17 mV above the outputs' 5 % point (100 us
@@ -229,6 +236,13 @@ corner (`signoff sim signoff/trobi.toml BENCH --corner C`, or a block's own scra
   even with 2000 iterations, and tf crashed ngspice. Fix: the pin is ramped over 100 us in a
   transient (its capacitance draws under 2 pA), and the output resistance comes from an AC run at
   the consumer's voltage (about 10 s a corner).
+- **A flag that never dropped read as a failed flag lead (pdrelease bench, 2 ns pulse filtered by
+  the input buffer at ss_cold: flag lead -4 us, the run's length).** Cause: the flag lead took the
+  first BGOOD rise after t_begin, and there was none. Fix: a flag high throughout from t_begin counts
+  as rising at t_begin, so that outputs outside 5 % under a high flag still give a negative figure
+  (tests/test_measure.py).
+- **`make run` failed on a fresh build (no build/layout/trobi_core.gds).** Cause: its run is
+  extracted, and the target did not build the layout. Fix: `run` depends on `layout`.
 
 ## Layout
 - **Two PMOS gates floating in the first bank layout (`signoff run signoff/trobi_bank.toml --only
