@@ -438,7 +438,8 @@ The table holds every finding in the order it was raised.
        1.55 %). Filter capacitors on the cascode gates did not help (99 %).
      - high
      - Grounded met2 shields between the sink pins' tracks and between the source pins' tracks: 2.78
-       to 3.80 % at the five corners (extracted), still over 2 %. Open: the remaining coupling is not
+       to 3.80 % at the five corners (extracted), and 4.09 and 4.86 % with SNK2's or SRC2's consumer
+       asleep at ff_hot_rhigh (outside CI), still over 2 %. Open: the remaining coupling is not
        found yet, and sleep_others stands in signoff/pending with its extracted figure.
      - sleep_others (extracted, every corner).
 

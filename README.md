@@ -213,7 +213,8 @@ Every figure is untrimmed.
 - A supply dip to exactly 0.5 V leaves BGOOD charged at about 0.8 V for about 4 us at ss_cold while
   the outputs are off (review finding S4-7); dips to 0.52 V and above, and to 0 V, clear it.
 - On the drawn bank a consumer switched off or back moves the other outputs by up to 3.8 % for a
-  few ns (sleep_others extracted, ff_hot_rhigh; schematic 1.55 %; review finding S4-8), through the
+  few ns (sleep_others extracted, ff_hot_rhigh; 4.9 % with SRC2's consumer asleep, outside CI;
+  schematic 1.55 %; review finding S4-8), through the
   pin tracks' coupling that remains after their shields. The row stands in signoff/pending.
 - The model still takes its output current from one whole-circuit operating point, and the drawn
   blocks have no boundary, edge pins or LEF yet; both stand in signoff/pending.
