@@ -28,7 +28,8 @@ TABLES = {
                  for i, a in enumerate(("snk1", "snk2", "snk3", "snk4", "src1", "src2"))
                  for b in ("snk1", "snk2", "snk3", "snk4", "src1", "src2")[i + 1:]],
     "supply": [
-        ("iq_typical", "Quiescent current less the delivered outputs", "tt"),
+        ("iq_typical", "Quiescent current less the delivered outputs",
+         "tt, every output on its consumer"),
         ("pd_supply", "Supply current in power-down", "ff_hot, 125 C"),
         ("pd_outputs", "Output current in power-down", "five corners"),
         ("startup_branch", "Start-up branch current while running", "five corners, grid"),
@@ -57,9 +58,12 @@ TABLES = {
         ("loop_phase_margin", "Phase margin of the core loop", "five corners"),
     ],
     "robustness": [
-        ("forced_settle", "Outputs within 1 % from a forced core state", "NX, PC, PG at VSS or VDD"),
-        ("forced_flag", "BGOOD up from a forced core state", "NX, PC, PG at VSS or VDD"),
-        ("forced_lead", "BGOOD after every output is within 5 %", "forced core states"),
+        ("forced_settle", "Outputs within 1 % from a forced core state",
+         "NX, PC, PG at VSS or VDD, supply settled"),
+        ("forced_flag", "BGOOD up from a forced core state",
+         "NX, PC, PG at VSS or VDD, supply settled"),
+        ("forced_lead", "BGOOD after every output is within 5 %",
+         "forced core states, supply settled"),
         ("dip_settle", "Outputs within 1 % after a 20 us dip", "to 0.6 to 1.2 V"),
         ("dip_flag", "BGOOD up after a 20 us dip", "to 0.6 to 1.2 V"),
         ("dip_lead", "BGOOD after every output is within 5 %", "20 us dips"),
@@ -88,6 +92,11 @@ TABLES = {
         ("flag_margin_headroom", "Headroom comparison margin, mean less 3 sigma", "40 samples"),
     ],
 }
+# Rows with no limit, each with the side on which an output is worse: the lowest output resistance,
+# the highest (least negative) supply rejection. A run prints one figure for each of the six outputs,
+# so the README's worst and the datasheet's typ take that side, never the first or the median figure.
+WORSE = {"output_resistance": "low", "psrr_1k": "high", "psrr_1m": "high", "psrr_10m": "high"}
+
 MODEL_FIGURES = ("iout_err_pct", "model_settle_us", "whole_settle_us", "model_flag_us",
                  "whole_flag_us", "model_flag_delay_us", "model_tc_ppm_per_k",
                  "model_line_pct_per_v", "model_ratio_sigma_pct", "model_in_1k_pa_rthz",
@@ -153,7 +162,12 @@ def row_line(name, parameter, conditions, spec, ext, sch):
     s = [v for w, v in sch_rows if corner_of(w) in judged]
     if not e:
         return f"| {parameter} | {conditions} | not run | | | {r.get('unit', '')} | {limit} | |"
-    typical = statistics.median(typ) if typ else None
+    if not typ:
+        typical = None
+    elif name in WORSE:  # the worst output at tt
+        typical = min(typ) if WORSE[name] == "low" else max(typ)
+    else:
+        typical = statistics.median(typ)
     sch_text = f"{min(s):.4g} to {max(s):.4g}" if s else "not run"
     return (f"| {parameter} | {conditions} | {fmt(min(e))} | {fmt(typical)} | {fmt(max(e))} | "
             f"{r.get('unit', '')} | {limit} | {sch_text} |")
@@ -194,6 +208,23 @@ def model_table(spec_dir):
     return "\n".join(lines)
 
 
+def sleep(spec, ext, sch):
+    """Section 6's words on a sleeping consumer: the drawn bank's worst sleep_others figure, and
+    where it stands against the row's limit."""
+    rows = ext.get("sleep_others")
+    if not rows:
+        sys.exit("values.csv: no sleep_others figure")
+    value, where = max((v, w) for w, v in rows)
+    limit = spec["sleep_others"]["max"]
+    text = f"by up to {value:.4g} % on the drawn bank ({corner_of(where)}"
+    s = [v for _, v in sch.get("sleep_others", [])]
+    text += f"; {max(s):.4g} % on the schematic)" if s else ")"
+    if value > limit:
+        return text + (f", over the project's {limit:g} %: the row sleep_others stands in "
+                       "signoff/pending (section 4.6, finding S4-8 of doc/design_review.rst)")
+    return text + f", within the project's {limit:g} % (sleep_others, section 4.6)"
+
+
 def compliance(spec_dir):
     """The least compliance margin of the sat bench's runs, and where."""
     least = None
@@ -224,6 +255,7 @@ def main(argv=None):
         text = text.replace(f"@{key}@", table(key, spec, ext, sch))
     text = text.replace("@model@", model_table(args.spec_dir)).replace("@run@", args.run)
     text = text.replace("@compliance@", compliance(args.spec_dir))
+    text = text.replace("@sleep@", sleep(spec, ext, sch))
     text = text.replace("This file is the template of\ndoc/datasheet.md, which doc/datasheet_tables.py "
                         "writes by filling its tables from sign-off runs.",
                         "Written by doc/datasheet_tables.py from\ndoc/datasheet_template.md and "

@@ -442,6 +442,12 @@ The table holds every finding in the order it was raised.
        asleep at ff_hot_rhigh (outside CI), still over 2 %. Open: the remaining coupling is not
        found yet, and sleep_others stands in signoff/pending with its extracted figure.
      - sleep_others (extracted, every corner).
+   * - DS-1
+     - Datasheet and README wider than the runs: open pins' current, best output as worst,
+       release limits on forced states, sleep under 2 %.
+     - low
+     - Conditions stated; the generators take each unbounded row's worst output.
+     - tests/test_doc_tables.py.
 
 3. Runs at the crossings
 ========================

@@ -6,16 +6,21 @@
     python3 doc/results_table.py EXTRACTED_TABLE SCHEMATIC_LOGS
 
 EXTRACTED_TABLE is build/signoff/trobi/spec/table.md of a `signoff run signoff/trobi.toml`, whose
-core, start-up and bank are extracted. SCHEMATIC_LOGS is a folder of CORNER_BENCH.log files, each the
+core, start-up and bank are extracted; for the rows with no limit (datasheet_tables.WORSE), whose
+table cell is the first output's figure, the worst output and its place are read from the
+values.csv beside it. SCHEMATIC_LOGS is a folder of CORNER_BENCH.log files, each the
 output of `signoff sim signoff/trobi.toml BENCH --corner CORNER --schematic`; the worst figure of each
 row over the corners it is judged at is taken from their `row` lines. Prints a Markdown table.
 """
 
+import csv
 import glob
 import os
 import re
 import sys
 import tomllib
+
+from datasheet_tables import WORSE
 
 ROW_LINE = re.compile(r"row (\w+), ([\w ]+?)(?: on the \w+)?: (\S+) (\S+) \(([^)]*)\) at ([^;]*?)"
                       r"(?:; (\d+) values from (\S+) to (\S+))?(?:, \d+ outside)?$")
@@ -31,9 +36,12 @@ def rows(config):
 
 
 def margin(row, value):
-    """Distance of a value inside its nearest bound (negative outside); 0 for a row with no bound."""
+    """Distance of a value inside its nearest bound (negative outside); for a row with no bound,
+    lower on the side WORSE names for it, and 0 where it names none."""
     sides = [value - row["min"]] if "min" in row else []
     sides += [row["max"] - value] if "max" in row else []
+    if not sides and row["name"] in WORSE:
+        return value if WORSE[row["name"]] == "low" else -value
     return min(sides, default=0.0)
 
 
@@ -65,14 +73,29 @@ def schematic(folder, spec, corners):
         name: w for name, w in worst.items() if name not in lost}
 
 
-def extracted(table):
-    """{about text: (worst, where, status)} from a table.md of signoff."""
+def extracted(table, spec):
+    """{about text: (worst, where, status)} from a table.md of signoff, with the rows of WORSE
+    taken from the values.csv beside it."""
     found = {}
     with open(table, encoding="utf-8") as f:
         for line in f:
             cells = [c.strip() for c in line.strip().strip("|").split("|")]
             if len(cells) == 8 and cells[0] not in ("Row", "---"):
                 found[cells[0]] = (cells[2], cells[4], cells[7])
+    path = os.path.join(os.path.dirname(table), "values.csv")
+    with open(path, encoding="utf-8", newline="") as f:
+        records = list(csv.DictReader(f))
+    for r in spec:
+        if r["name"] not in WORSE or r["about"] not in found:
+            continue
+        try:
+            mine = [(float(rec["value"]), rec["where"]) for rec in records if rec["row"] == r["name"]]
+        except (KeyError, ValueError) as err:
+            sys.exit(f"{path}: unparsed record of {r['name']} ({err})")
+        if not mine:
+            sys.exit(f"{path}: no value of {r['name']}, which {table} lists")
+        value, where = min(mine, key=lambda m: margin(r, m[0]))
+        found[r["about"]] = (f"{value:.5g}", where, found[r["about"]][2])
     return found
 
 
@@ -80,7 +103,7 @@ def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
     spec, corners = rows("signoff/trobi.toml")
-    sch, ext = schematic(argv[1], spec, corners), extracted(argv[0])
+    sch, ext = schematic(argv[1], spec, corners), extracted(argv[0], spec)
     limit = {r["name"]: ", ".join(f"{k} {r[k]:g}" for k in ("min", "max") if k in r) for r in spec}
     print("| Row | Limit | Unit | Schematic: worst, where | Extracted: worst, where | Status |")
     print("|---|---|---|---|---|---|")

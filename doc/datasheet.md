@@ -106,12 +106,14 @@ at tt (mismatch bench). The model's figures for matching are in section 5.
 
 ### 4.3 Supply current
 
-Quiescent current excludes the delivered outputs. Power-down current is read from a confirmed
-settled operating point.
+Quiescent current excludes the delivered outputs and holds with every output on its consumer: an
+open or sleeping output's 10 uA is drawn from VDD through its pin clamp and adds to it, so that with
+three or more outputs open it is over the specification's 80 uA at tt (section 6). Power-down
+current is read from a confirmed settled operating point.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Quiescent current less the delivered outputs | tt | 59.7 | 59.7 | 59.7 | uA | <= 80 | 59.7 to 59.7 |
+| Quiescent current less the delivered outputs | tt, every output on its consumer | 59.7 | 59.7 | 59.7 | uA | <= 80 | 59.7 to 59.7 |
 | Supply current in power-down | ff_hot, 125 C | 42.54 |  | 42.54 | nA | <= 200 | 42.47 to 42.47 |
 | Output current in power-down | five corners | 0.004288 | 0.006293 | 0.4584 | nA | <= 10 | 0.004061 to 0.4584 |
 | Start-up branch current while running | five corners, grid | 25.02 | 44.54 | 78.25 | nA | <= 100 | 25.02 to 78.25 |
@@ -146,15 +148,17 @@ BGOOD (positive when BGOOD rises later).
 
 ### 4.5 Every starting state
 
-The outputs come back within the release limits from every state that the supply, the PD pin or a
-forced core node can leave. The pulses of 2 ns that the input buffer filters at the slow corners
-leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
+After a supply event (a collapse or a dip) or a PD pulse, the outputs come back within the release
+limits, 2 us to 1 % and 3 us to the flag. From a forced core state, with the supply settled, they
+come back within the project's 8 us to 1 % and 10 us to the flag. The pulses of 2 ns that the input
+buffer filters at the slow corners leave the outputs and BGOOD undisturbed, and count as a flag high
+throughout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
-| Outputs within 1 % from a forced core state | NX, PC, PG at VSS or VDD | 0.573 | 2.003 | 3.995 | us | <= 8 | 0.595 to 2.73 |
-| BGOOD up from a forced core state | NX, PC, PG at VSS or VDD | 1.142 | 2.846 | 5.02 | us | <= 10 | 1.135 to 3.631 |
-| BGOOD after every output is within 5 % | forced core states | 0.6122 | 1.015 | 1.395 | us | >= 0 | 0.6179 to 1.354 |
+| Outputs within 1 % from a forced core state | NX, PC, PG at VSS or VDD, supply settled | 0.573 | 2.003 | 3.995 | us | <= 8 | 0.595 to 2.73 |
+| BGOOD up from a forced core state | NX, PC, PG at VSS or VDD, supply settled | 1.142 | 2.846 | 5.02 | us | <= 10 | 1.135 to 3.631 |
+| BGOOD after every output is within 5 % | forced core states, supply settled | 0.6122 | 1.015 | 1.395 | us | >= 0 | 0.6179 to 1.354 |
 | Outputs within 1 % after a 20 us dip | to 0.6 to 1.2 V | 0.2 | 0.6727 | 1.064 | us | <= 2 | 0.1206 to 1.113 |
 | BGOOD up after a 20 us dip | to 0.6 to 1.2 V | 0.4805 | 1.17 | 1.683 | us | <= 3 | 0.4845 to 1.718 |
 | BGOOD after every output is within 5 % | 20 us dips | 0.1972 | 0.7449 | 1.07 | us | >= 0 | 0.1321 to 1.072 |
@@ -172,17 +176,19 @@ across it (pin to VSS for a sink, VDD to pin for a source) to stay within 1 % of
 consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone, with the
 consumers' supply quiet. It falls with frequency: at 10 MHz a source of the drawn bank follows the
 supply's relative change almost one for one at ff_hot_rhigh, and a consumer that needs a quiet bias
-there must filter it. The sleep row of the drawn bank is the open finding S4-8 of
-doc/design_review.rst: a pin switched back couples into its neighbour's track for about 3 ns.
+there must filter it. For output resistance and supply rejection, typ is the worst of the six
+outputs at tt (a source's), and min and max span every output at every corner. The sleep row of the
+drawn bank is the open finding S4-8 of doc/design_review.rst: a pin switched back couples into its
+neighbour's track for about 3 ns.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
 | Change of the other outputs while one consumer sleeps | SNK1 or SRC1, 1 us, path or supply switched | 0.02566 | 0.7823 | 3.797 | % | <= 2 | 0.002447 to 1.544 |
 | Voltage across an output for 1 % of its current | pin to its far rail | 0.4896 | 0.5775 | 0.6957 | V | <= 0.75 | 0.4896 to 0.6952 |
-| Output resistance at the consumer's voltage | each output | 56.81 | 265 | 444.6 | MOhm |  | 56.81 to 444.6 |
-| Supply rejection, (dI/I)/(dV/V) | 1 kHz | -50.39 | -50.39 | -34.73 | dB |  | -50.41 to -34.81 |
-| Supply rejection, (dI/I)/(dV/V) | 1 MHz | -19.43 | -18.67 | -13.37 | dB |  | -23.49 to -17.71 |
-| Supply rejection, (dI/I)/(dV/V) | 10 MHz | -19.22 | -18.34 | -3.822 | dB |  | -22.11 to -10.31 |
+| Output resistance at the consumer's voltage | each output | 56.81 | 85.42 | 444.6 | MOhm |  | 56.81 to 444.6 |
+| Supply rejection, (dI/I)/(dV/V) | 1 kHz | -50.39 | -45.13 | -34.73 | dB |  | -50.41 to -34.81 |
+| Supply rejection, (dI/I)/(dV/V) | 1 MHz | -19.43 | -15.15 | -13.37 | dB |  | -23.49 to -17.71 |
+| Supply rejection, (dI/I)/(dV/V) | 10 MHz | -19.22 | -6.233 | -3.822 | dB |  | -22.11 to -10.31 |
 | Mirror ratio error with the drawn sa and sb | each mirror, per unit | 0 | 0 | 0 | % | >= -1 <= 1 | 0 to 0 |
 
 ### 4.7 Bias-good flag
@@ -243,8 +249,13 @@ devices above VDS,sat(main) + VDS,sat(cascode) is 0.509 V, at ff_hot, 1.62 V (sa
 
 A pin may be left open: a clamp on each pin holds its stack in saturation (a sink's pin stops near
 0.4 V, a source's just below its cascodes' source), and each output's cascodes have a gate of their
-own behind 200 kOhm, so that a consumer switched off and back moves the other outputs by less than
-2 % (sleep_others, section 4.6).
+own behind 200 kOhm, so that the other outputs keep running. A consumer switched off and back
+moves the other outputs
+by up to 3.797 % on the drawn bank (ff_hot_rhigh; 1.544 % on the schematic), over the project's 2 %: the row sleep_others stands in signoff/pending (section 4.6, finding S4-8 of doc/design_review.rst).
+
+An open or sleeping output keeps its current: a sink's clamp (drain on VDD, gate on NC) feeds it
+from VDD, and a source's clamp passes it to VSS, so its 10 uA is drawn from VDD and delivered
+nowhere. Section 4.3's quiescent current therefore holds with every output on its consumer.
 
 ## 7. Power-down and start-up sequences
 

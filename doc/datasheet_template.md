@@ -83,8 +83,10 @@ at tt (mismatch bench). The model's figures for matching are in section 5.
 
 ### 4.3 Supply current
 
-Quiescent current excludes the delivered outputs. Power-down current is read from a confirmed
-settled operating point.
+Quiescent current excludes the delivered outputs and holds with every output on its consumer: an
+open or sleeping output's 10 uA is drawn from VDD through its pin clamp and adds to it, so that with
+three or more outputs open it is over the specification's 80 uA at tt (section 6). Power-down
+current is read from a confirmed settled operating point.
 
 @supply@
 
@@ -98,9 +100,11 @@ BGOOD (positive when BGOOD rises later).
 
 ### 4.5 Every starting state
 
-The outputs come back within the release limits from every state that the supply, the PD pin or a
-forced core node can leave. The pulses of 2 ns that the input buffer filters at the slow corners
-leave the outputs and BGOOD undisturbed, and count as a flag high throughout.
+After a supply event (a collapse or a dip) or a PD pulse, the outputs come back within the release
+limits, 2 us to 1 % and 3 us to the flag. From a forced core state, with the supply settled, they
+come back within the project's 8 us to 1 % and 10 us to the flag. The pulses of 2 ns that the input
+buffer filters at the slow corners leave the outputs and BGOOD undisturbed, and count as a flag high
+throughout.
 
 @robustness@
 
@@ -111,8 +115,10 @@ across it (pin to VSS for a sink, VDD to pin for a source) to stay within 1 % of
 consumer's voltage, swept to the far rail. Supply rejection moves the IP's supply alone, with the
 consumers' supply quiet. It falls with frequency: at 10 MHz a source of the drawn bank follows the
 supply's relative change almost one for one at ff_hot_rhigh, and a consumer that needs a quiet bias
-there must filter it. The sleep row of the drawn bank is the open finding S4-8 of
-doc/design_review.rst: a pin switched back couples into its neighbour's track for about 3 ns.
+there must filter it. For output resistance and supply rejection, typ is the worst of the six
+outputs at tt (a source's), and min and max span every output at every corner. The sleep row of the
+drawn bank is the open finding S4-8 of doc/design_review.rst: a pin switched back couples into its
+neighbour's track for about 3 ns.
 
 @consumers@
 
@@ -162,8 +168,13 @@ devices above VDS,sat(main) + VDS,sat(cascode) is @compliance@ (sat bench at 1.6
 
 A pin may be left open: a clamp on each pin holds its stack in saturation (a sink's pin stops near
 0.4 V, a source's just below its cascodes' source), and each output's cascodes have a gate of their
-own behind 200 kOhm, so that a consumer switched off and back moves the other outputs by less than
-2 % (sleep_others, section 4.6).
+own behind 200 kOhm, so that the other outputs keep running. A consumer switched off and back
+moves the other outputs
+@sleep@.
+
+An open or sleeping output keeps its current: a sink's clamp (drain on VDD, gate on NC) feeds it
+from VDD, and a source's clamp passes it to VSS, so its 10 uA is drawn from VDD and delivered
+nowhere. Section 4.3's quiescent current therefore holds with every output on its consumer.
 
 ## 7. Power-down and start-up sequences
 
