@@ -13,14 +13,13 @@ output of `signoff sim signoff/trobi.toml BENCH --corner CORNER --schematic`; th
 row over the corners it is judged at is taken from their `row` lines. Prints a Markdown table.
 """
 
-import csv
 import glob
 import os
 import re
 import sys
 import tomllib
 
-from datasheet_tables import WORSE
+from datasheet_tables import WORSE, values
 
 ROW_LINE = re.compile(r"row (\w+), ([\w ]+?)(?: on the \w+)?: (\S+) (\S+) \(([^)]*)\) at ([^;]*?)"
                       r"(?:; (\d+) values from (\S+) to (\S+))?(?:, \d+ outside)?$")
@@ -83,18 +82,13 @@ def extracted(table, spec):
             if len(cells) == 8 and cells[0] not in ("Row", "---"):
                 found[cells[0]] = (cells[2], cells[4], cells[7])
     path = os.path.join(os.path.dirname(table), "values.csv")
-    with open(path, encoding="utf-8", newline="") as f:
-        records = list(csv.DictReader(f))
+    records = values([path])
     for r in spec:
         if r["name"] not in WORSE or r["about"] not in found:
             continue
-        try:
-            mine = [(float(rec["value"]), rec["where"]) for rec in records if rec["row"] == r["name"]]
-        except (KeyError, ValueError) as err:
-            sys.exit(f"{path}: unparsed record of {r['name']} ({err})")
-        if not mine:
+        if r["name"] not in records:
             sys.exit(f"{path}: no value of {r['name']}, which {table} lists")
-        value, where = min(mine, key=lambda m: margin(r, m[0]))
+        where, value = min(records[r["name"]], key=lambda m: margin(r, m[1]))
         found[r["about"]] = (f"{value:.5g}", where, found[r["about"]][2])
     return found
 

@@ -2,8 +2,9 @@
 # test_doc_tables.py: tests of the README's and the datasheet's figures of the rows with no limit
 # ------------------------------------------------------------------------------------------------
 # A run prints one figure for each of the six outputs; signoff's table cell of a row with no limit
-# is the first output's. The figures below are typed from the psrr and compliance benches'
-# extracted runs at tt and ff_hot_rhigh (`signoff sim signoff/trobi.toml BENCH --corner C`).
+# is the first output's. The figures below are typed from runs of the psrr and compliance benches
+# (`signoff sim signoff/trobi.toml BENCH --corner C`): extracted at tt, ff_hot_rhigh and
+# ss_cold_rlow, and the log line of the schematic run at ff_hot_rhigh.
 
 import os
 import sys
