@@ -106,10 +106,9 @@ at tt (mismatch bench). The model's figures for matching are in section 5.
 
 ### 4.3 Supply current
 
-Quiescent current excludes the delivered outputs and holds with every output on its consumer: an
-open or sleeping output's 10 uA is drawn from VDD through its pin clamp and adds to it, so that with
-three or more outputs open it is over the specification's 80 uA at tt (section 6). Power-down
-current is read from a confirmed settled operating point.
+Quiescent current excludes the delivered outputs and holds with every output on its consumer: each
+open or sleeping output adds its 10 uA (section 6), so that with three or more open it is over the
+specification's 80 uA at tt. Power-down current is read from a confirmed settled operating point.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Schematic, min to max |
 |---|---|---|---|---|---|---|---|
@@ -255,7 +254,7 @@ by up to 3.797 % on the drawn bank (ff_hot_rhigh; 1.544 % on the schematic), ove
 
 An open or sleeping output keeps its current: a sink's clamp (drain on VDD, gate on NC) feeds it
 from VDD, and a source's clamp passes it to VSS, so its 10 uA is drawn from VDD and delivered
-nowhere. Section 4.3's quiescent current therefore holds with every output on its consumer.
+nowhere, and adds to the quiescent current of section 4.3.
 
 ## 7. Power-down and start-up sequences
 
